@@ -1,0 +1,141 @@
+igltrimdac datasheet
+====================
+
+igltrimdac is a 10-bit current-sinking DAC with a 50 nA LSB (51.2 uA full scale at code 1024, 51.15 uA at code
+1023). It calibrates its full scale against an external 51.2 uA reference at power-up and then sinks code x 50 nA
+from IOUT. It is monotonic by construction: a coarse step moves one unit from the fine divider's input to the
+output, which can only add current.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+     - unit
+   * - VDDA
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - IBIAS, sourced into the pin
+     - 1.6
+     - 2.0
+     - 2.4
+     - uA
+   * - IREF, sunk from the pin during calibration
+     -
+     - 51.2
+     -
+     - uA
+   * - IOUT voltage, after release
+     - 0.9
+     -
+     - 2.6
+     - V
+   * - CLK
+     -
+     - 1
+     -
+     - MHz
+
+RST_N must be held low until VDDA, VDDD and IBIAS are valid (the integrator's power-on reset). While RST_N is
+low the pin is isolated and the DAC is idle, with or without a clock. Every level shifter powers up with its
+output low when VDDD is absent and REL is active high, so the pin stays isolated in either supply order.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - domain
+     - function
+   * - VDDA, VSS
+     - supply
+     -
+     - analog supply and ground
+   * - VDDD
+     - supply
+     -
+     - logic supply
+   * - IOUT
+     - analog
+     - VDDA
+     - DAC output, sinks code x 50 nA after release
+   * - IBIAS
+     - analog
+     - VDDA
+     - 2 uA bias input (+-20 %)
+   * - IREF
+     - analog
+     - VDDA
+     - 51.2 uA calibration reference, clamped to VSS after calibration
+   * - CLK
+     - input
+     - VDDD
+     - 1 MHz clock
+   * - RST_N
+     - input
+     - VDDD
+     - asynchronous reset, low active; its rise is synchronised and starts a calibration
+   * - CODE[9:0]
+     - input
+     - VDDD
+     - code, sampled on every rising clock edge after DONE
+   * - DONE
+     - output
+     - VDDD
+     - calibration finished and the pin released
+   * - CAL_SAT
+     - output
+     - VDDD
+     - the trim ended at 0 or 63
+   * - TRIM_OUT[5:0]
+     - output
+     - VDDD
+     - trim code found by the calibration
+
+Start-up sequence
+-----------------
+
+After the synchronised rise of RST_N the logic forces code 1023, joins NOUT to the dummy node, connects the DAC
+to the summing mirror and enables the comparator. The SAR waits 20 cycles and then decides the six trim bits from
+the MSB down, 8 cycles a bit. The release then takes one clock edge a step: the comparator is disabled, the code
+goes to 0, the mirror is disconnected, REL closes the output switch, and HOLD opens together with OA3 starting.
+Two cycles later the user's code is applied and DONE rises, about 79 cycles after RST_N rises (limit 100).
+
+Code changes
+------------
+
+A new code is applied on the clock edge after it is sampled. When the coarse part changes, the new row or column
+select line rises one edge before the old one falls. Chain positions are numbered in snake order, so a one-step
+change moves exactly one line and the overlap keeps the old code for that clock. Jumps across several rows can
+select a lower cell for one clock.
+
+Limits of the figures
+---------------------
+
+The kit's hv NMOS models have GIDL switched off (swgidl = 0), so the leakage figures do not contain GIDL of the
+NMOS switches. Noise is not characterised.
+
+Results
+-------
+
+RESULTS_TABLE
