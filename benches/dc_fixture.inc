@@ -1,8 +1,7 @@
-* DC fixture: supplies, bias, reference and the 54 logic outputs as bench sources
+* DC fixture: supplies, bias, reference and the level shifters' 108 output lines as bench sources
 *
 * The deck drives three sources: CIDX (an index it turns into CODE), TRIMSET (the trim code it turns into TRIMV)
-* and MODE (1 while calibrating, 0 after release). Each control line below
-* stands for one igl_ctrl output and reaches igl_analog through 200 Ohm.
+* and MODE (1 while calibrating, 0 after release).
 
 * supplies and bias
 vvdda VDDA 0 {vdd}

@@ -3,20 +3,49 @@ Design notes
 
 Each entry is a design failure met while building igltrimdac, with its cause and its fix.
 
-Cold operating point of the whole IP
-------------------------------------
-Newton, dynamic and true gmin stepping and source stepping all failed on igl_analog from a cold start, and
-ngspice fell back to its default transient operating point, which had not finished after 6 minutes. Two causes
-were found. The bench's ideal IBIAS source forced 2 uA into a node whose only conductance was an unbiased diode,
-so the first Newton step put NaN on IBIAS. And with the row and column level shifters in circuit, gmin stepping
-stalled near 5 uS, while source stepping also ramped the bench's code and mode sources, so the control lines
-changed state partway through. A test with ideal shifters converged by gmin stepping in 1755 iterations, and
-so did igl_core alone with row and column shifters (2906 iterations).
+NC floating at C = 0
+--------------------
+With no coarse unit on NC (C = 0), NC was held only by picoamp leakage of the off switches and of MC1, so its
+operating point was undefined. igl_core alone at code 0 then failed Newton, both gmin methods and source
+stepping. A 2 nA sink on NC made the same operating point converge.
 
-Fix: the bench's bias source and reference sink now run out of compliance at their rails (a tanh of the
-voltage across them), which is what a real source does, and every DC bench starts its sweeps from a 3 us
-transient operating point (``optran 0 0 0 10n 3u 0``), which converged at typical in about 40 s. The two cold
-starts of each DC run (trim search, then codes) make the run far slower than its budget, which is listed.
+Fix: igl_bias has a keeper output (IKEEP) on NC, a 1:20 and then 1:50 mirror chain from the IBIAS diode that
+sinks about 1.2 nA at typical. MC1 carries it at every code, so it adds a constant 0.02 to 0.04 LSB to the
+output. That does not change DNL, and the zero-code current (1.24 nA at typical, from the core alone) stays
+inside its 12 nA limit. It also keeps OA1 and MC1 in their loop at C = 0, which helps the 31 to 32 step.
+
+DC operating points of the whole IP
+-----------------------------------
+Newton, dynamic and true gmin stepping and source stepping all failed on igl_analog from a cold start, and
+ngspice then fell back to its transient operating point, which did not finish in 6 minutes. We found three
+causes:
+
+- The bench's ideal IBIAS source forced 2 uA into a node whose only conductance was an unbiased diode, so the
+  first Newton step put NaN on IBIAS.
+- Source stepping also scaled the bench's code and mode sources, so the control lines changed state partway
+  through the ramp.
+- With the latching level shifters in circuit, gmin stepping stalled near 5 uS.
+
+A test with ideal shifters converged by gmin stepping in 1755 iterations.
+
+Fixes: the bench's bias source and reference sink now run out of compliance at their rails, as real sources do.
+Every control line is computed from indices divided by the source-stepping factor and drives the stepped supply.
+The DC benches drive igl_dac (igl_analog without its shifters) through VDDA-level lines that stand for the
+shifters' outputs. The shifters run in the whole bench at every corner and in blk_ls.
+
+The DC benches still do not meet their run budget. After a good cold start, a sweep step that switches several
+lines at once (several trim bits, or a coarse step with 31 fine lines) still fails Newton and falls back to gmin
+stepping, at about 40 to 90 s a step. A Gray-order trim sweep, which switches one segment a step, did not avoid
+it, and neither did 500 iterations a point. A leak run at fast did not finish in 20 minutes. The DC rows have no
+figure yet and are listed. A transient operating point (``optran``) was also tried: 3 us runs left NF far
+from VREF, and longer ones did not finish in 8 minutes.
+
+Transient step limit in the whole bench
+---------------------------------------
+With ``tran 10n 235u`` and no maximum step, ngspice caps its internal step at the print step of 10 ns, so the
+whole bench needed at least 23,500 timepoints, and a first run did not finish in 45 minutes. The deck now gives
+a 200 ns maximum step and relaxes reltol to 1e-3 for this transient, which halved the timepoints of the first
+15 us (1880 against 4376).
 
 PMOS pin order in the first bias netlist
 ----------------------------------------

@@ -70,8 +70,8 @@ Plan review
      - CI time of the DC and whole benches.
      - serious
      - Codes stepped inside one DC sweep, budgets of 15 s (dnl, cal), 60 s (model) and 15 minutes (whole).
-     - Every run's time is printed by signoff. The DC runs need two transient operating points and miss their
-       budget, which is listed.
+     - CI prints each bench's longest run. The DC sweeps fall back to gmin stepping at most steps and miss their
+       budget by far, which is listed.
    * - M1
      - 95 fixed width units could not reach the fast corner's trim.
      - minor
@@ -198,3 +198,13 @@ Findings while building the blocks
      - minor
      - None: d centres the one-sided result on the largest step, as planned.
      - Logic bench prints the nearest trim beside the found one; cal over 20 seeds.
+   * - B6
+     - At C = 0 NC is held only by leakage, so its operating point is undefined and the DC solution fails.
+     - serious
+     - A keeper of about 1.2 nA from igl_bias on NC.
+     - igl_core at code 0 converges (1751 iterations), with 1.24 nA at the pin at typical.
+   * - B7
+     - DC benches with the 54 latching shifters do not converge from a cold start.
+     - minor
+     - DC benches drive igl_dac through VDDA-level lines. The shifters run in the whole bench and in blk_ls.
+     - The DC benches still miss their run budget; the rows are listed.
