@@ -67,3 +67,38 @@ test read-missing-1 {a missing file fails} -body {
 } -returnCodes error -match glob -result {no data file *}
 
 cleanupTests
+
+# a synthetic run: reset at 12 us, DONE at 91 us, TRIM 29, an ideal DAC 1 % high with a 3 LSB error at code 512
+proc synthetic_run {path} {
+    set walk {0 1 31 32 33 511 512 992 1023}
+    set fh [open $path w]
+    for {set step 0} {$step <= 2350} {incr step} {
+        set t [expr {$step * 1e-7}]
+        set code 0
+        set index [expr {int(($t - 100e-6) / 10e-6)}]
+        if {$t >= 100e-6 && $index < [llength $walk]} { set code [lindex $walk $index] }
+        if {$t >= 200e-6} { set code 1023 }
+        set sink [expr {$code * 50e-9 * 1.01}]
+        if {$code == 512} { set sink [expr {$sink + 3 * 50e-9}] }
+        if {$t >= 200e-6 && $t < 203e-6} { set sink [expr {$sink * ($t - 200e-6) / 3e-6}] }
+        set rst [expr {$t >= 12e-6 && $t < 227e-6 ? 1.2 : 0.0}]
+        set done [expr {$t >= 91e-6 && $t < 227e-6 ? 1.2 : 0.0}]
+        set row [list [expr {-$sink}] -40e-6 -2e-6 $rst $done 0.0]
+        foreach bit {5 4 3 2 1 0} { lappend row [expr {(29 >> $bit) & 1 ? 1.2 : 0.0}] }
+        set line {}
+        foreach value $row { lappend line [format %.6e $t] [format %.9e $value] }
+        puts $fh [join $line " "]
+    }
+    close $fh
+}
+
+test report-1 {the figures of a synthetic run} -setup {
+    set path [file join [tcltest::temporaryDirectory] synthetic_whole.dat]
+    synthetic_run $path
+} -body {
+    set schedule [dict create walk {0 1 31 32 33 511 512 992 1023} walk_start 100e-6 dwell 10e-6 \
+        t_step 200e-6 t_rst2 227e-6]
+    set out [whole::report $path $schedule]
+} -cleanup {
+    file delete $path
+} -match regexp -output {cal_cycles = (78\.9\d|79\.\d\d)\ntrim_out = 29\ncal_sat = 0\nfs_err_pct = 1\.0000\nfs_err_abs_pct = 1\.0000\nwalk_err_max_lsb = 3\.0000\ni_supply_max_ua = 42\.000\nsettle_us = 2\.9\d\d\n.*}
