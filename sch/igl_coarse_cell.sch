@@ -140,3 +140,8 @@ C {sg13g2_pr/cap_cpara.sym} 1200 450 0 0 {name=CW2 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 1200 420 0 1 {name=l104 lab=NEXT}
 C {lab_pin.sym} 1200 480 0 1 {name=l105 lab=VSS}
 T {estimated wire loads} 1100 370 0 0 0.2 0.2 {}
+T {SEL inverter, minimum size} 460 -160 0 0 0.2 0.2 {}
+T {NOR to NC, minimum size: no load but two switch gates} 660 -460 0 0 0.2 0.2 {}
+T {NEXT inverter drives one PREV input} 1060 -360 0 0 0.2 0.2 {}
+T {NOR to NF, minimum size} 1260 -460 0 0 0.2 0.2 {}
+T {pmos twice the nmos width for balanced edges} 60 -160 0 0 0.2 0.2 {}
