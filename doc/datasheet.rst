@@ -138,4 +138,7 @@ NMOS switches. Noise is not characterised.
 Results
 -------
 
-RESULTS_TABLE
+The measured figures, each with the run that made it and whether it comes from the model, the schematic or an
+extracted layout, are tabled in the README. The plot below is the whole bench at the typical corner.
+
+.. image:: whole_typical.png

@@ -192,23 +192,19 @@ proc whole::report {path schedule} {
     }
 }
 
-# run time, from the line ngspice's rusage prints into the run's log
-proc whole::run_time {log} {
-    if {![file readable $log]} { error "no log $log" }
-    set fh [open $log r]
-    set text [read $fh]
-    close $fh
-    if {![regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
-        error "no elapsed time in $log"
+# run time, from the deck's writing to the data file's last change
+proc whole::run_time {deck data} {
+    foreach path [list $deck $data] {
+        if {![file exists $path]} { error "no file $path for the run time" }
     }
-    return $seconds
+    return [expr {[file mtime $data] - [file mtime $deck]}]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set schedule [dict create walk {0 1 31 32 33 511 512 992 1023} walk_start 100e-6 dwell 10e-6 \
         t_step 200e-6 t_rst2 227e-6]
     if {[llength $argv] < 1} {
-        puts stderr "usage: whole.tcl FILE ?LOG?"
+        puts stderr "usage: whole.tcl FILE ?DECK?"
         exit 2
     }
     set path [lindex $argv 0]
@@ -217,9 +213,9 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {
         whole::report $path $schedule
         if {[llength $argv] > 1} {
-            set log [lindex $argv 1]
-            if {[file pathtype $log] eq "relative"} { set log [file join $dir $log] }
-            puts [format "run_time_s = %.1f" [whole::run_time $log]]
+            set deck [lindex $argv 1]
+            if {[file pathtype $deck] eq "relative"} { set deck [file join $dir $deck] }
+            puts [format "run_time_s = %d" [whole::run_time $deck $path]]
         }
     } message]} {
         puts stderr "whole: $message"

@@ -50,13 +50,18 @@ test settle-2 {an overshoot counts as well as an undershoot} -body {
     format %.3f [whole::settle_time {0 1 2 3 4 5} {0 1.5 1.2 1.02 1.0 1.0} 0 5 1.0 0.05]
 } -result 2.000
 
-test runtime-1 {the elapsed time is read from the log} -body {
-    whole::run_time [file join $cases whole_run_known.log]
-} -result 812.25
+test runtime-1 {the run time runs from the deck to the data file} -setup {
+    set deck [tcltest::makeFile {} deck.sp]
+    set data [tcltest::makeFile {} data.dat]
+    file mtime $deck 2000
+    file mtime $data 2812
+} -body {
+    whole::run_time $deck $data
+} -result 812
 
-test runtime-2 {a log without the line fails} -body {
-    whole::run_time [file join $cases whole_run_missing.log]
-} -returnCodes error -match glob -result {no elapsed time in *}
+test runtime-2 {a missing data file fails} -body {
+    whole::run_time [file join $cases no_such_deck.sp] [file join $cases no_such_whole.dat]
+} -returnCodes error -match glob -result {no file * for the run time}
 
 test read-garbled-1 {a short row fails} -body {
     whole::read_data [file join $cases whole_short_row.dat]

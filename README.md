@@ -29,7 +29,26 @@ comparator, then releases the pin.
 Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted
 layout. Nothing has been extracted yet: the coarse array is not drawn.
 
-RESULTS_TABLE
+| row | limit | figure | run | source |
+|---|---|---|---|---|
+| function_typical: full-scale error after the circuit's own calibration | 1.5 % | WHOLE_TYP | whole, typical, signoff run | schematic with logic in d_cosim |
+| function: the same at every corner | 1.5 % | WHOLE_ALL | whole, three corners, signoff run | schematic with logic in d_cosim |
+| cal_cycles: RST_N rising to DONE | 100 cycles | WHOLE_CYC | whole, three corners | schematic with logic |
+| supply_current: VDDA, VDDD and IBIAS after calibration | 80 uA | WHOLE_SUP | whole, typical | schematic |
+| settling (stretch): 0 to 1023 into 20 kOhm and 5 pF | 20 us | WHOLE_SET | whole, three corners | schematic |
+| oa1_phase_margin | 45 deg | 62.6 / 66.5 / 58.7 deg | stab_oa1, typical / slow / fast | schematic, block bench |
+| oa2_phase_margin | 45 deg | 65.9 / 69.1 / 62.8 deg | stab_oa2, typical / slow / fast | schematic, block bench |
+| oa3_phase_margin | 45 deg | 88.3 / 85.1 / 61.6 deg | stab_oa3, typical / slow / fast | schematic, block bench |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (Icarus) | RTL around the model |
+| flow_violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 797.7 ns, 0.118 ns | flow (ORFS, slow and fast, 5 % derate) | routed netlist |
+| dnl_coarse, inl_coarse, fs_error, fs_vs_vout, zero_leakage | see the specification | no figure yet | dnl, cal, fsvout, leak | listed in signoff/pending |
+| model_agreement, inl_model (stretch) | 0.5 LSB, 1 LSB | no figure yet | model bench not registered | listed in signoff/pending |
+
+Block figures from the cells' own benches (blk_ls, blk_outsw and comp, hand-run at the three corners while the
+blocks were designed, not part of `signoff run`): the comparator decides a 0.05 % residual in 2.5 to 3.8 us after
+a 25 % step with 2 pF on IREF, its trip lies within 0.007 % of IREF / (1 + d), and the mirror ratio sigma is 0.05 to
+0.057 % from the device areas. S_REL measures 237 to 580 Ohm over 0.9 to 2.6 V. The shifter switches in 1.3 to 6.8
+ns into 0.5 pF, also at VDDD 1.08 V against VDDA 3.6 V, and powers up with its output below 3.1 mV with VDDD absent.
 
 The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
