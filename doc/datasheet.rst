@@ -129,6 +129,15 @@ select line rises one edge before the old one falls. Chain positions are numbere
 change moves exactly one line and the overlap keeps the old code for that clock. Jumps across several rows can
 select a lower cell for one clock.
 
+Switching transients
+--------------------
+
+The pin shows narrow current spikes when the output switch closes at release (about 460 uA peak at typical,
+0.014 pC of charge sourced from the pin) and at code changes (up to about 100 uA peak). The whole bench prints the
+peak sourced current and the sourced charge at release and after a second reset.
+
+The trim found at the slow corner with IBIAS 20 % low was 2 of 63, so little range is left at that end.
+
 Limits of the figures
 ---------------------
 

@@ -32,8 +32,8 @@ Plan review
      - serious
      - IREF cascode and NSUM clamps, 2 pF on IREF in the whole bench, and the function rows judge the whole bench's
        full-scale error after its own calibration.
-     - comp bench (25 % step to 0.05 % either side, three corners) and whole (2 pF on IREF, TRIM_OUT and
-       fs_err_pct printed).
+     - comp bench (25 % step to 0.05 % either side, three corners: 2.5 to 3.8 us) and whole (2 pF on IREF):
+       full-scale error after calibration -0.35, +0.17 and -0.27 % at typical, slow and fast.
    * - S3
      - The largest trim step was not budgeted and could reach 1.7 % full-scale error.
      - serious
@@ -56,16 +56,17 @@ Plan review
      - serious
      - Separate registered CAL_EN, REL, HOLD and OA3_EN, each with its own shifter, released one edge a step at
        code 0. S_CAL became an NMOS (see the block findings).
-     - whole prints the peak sourced pin current and the sourced charge at release and after a second reset. The
-       run with the pin held near 0.9 V through 1 kOhm is pending.
+     - whole prints the peak sourced pin current and the sourced charge at release and after a second reset:
+       0.012 to 0.016 pC and 0.011 to 0.058 pC over the three corners, with spikes up to 242 uA peak. The run with
+       the pin held near 0.9 V through 1 kOhm is pending.
    * - S7
      - With VDDA up and VDDD absent the shifters settled at random, so REL could close.
      - serious
      - Every igl_ls powers up low without VDDD (capacitive bias of its latch), REL is active high, and a trim ending
        at 0 or 63 sets CAL_SAT.
      - blk_ls power-up test (10 and 100 us VDDA ramps with VDDD at 0, three corners), whole prints the pin current
-       before release, and the logic bench has stuck comparators. The whole run with VDDA 50 us before VDDD
-       (vddd_delay=50u) is pending.
+       before release (peaks of 0.44 to 0.87 uA, switching transients of the calibration), and the logic bench
+       has stuck comparators. The whole run with VDDA 50 us before VDDD (vddd_delay=50u) is pending.
    * - S8
      - CI time of the DC and whole benches.
      - serious
@@ -107,7 +108,8 @@ Plan review
      - At 511 to 512 no cell may be selected for a moment, which is a full-scale glitch.
      - minor
      - New ROW and COL lines rise one edge before the old ones fall.
-     - Logic bench checks that ROW and COL never select nothing; whole walks 511 to 512 and 31 to 32.
+     - Logic bench checks that ROW and COL never select nothing; whole walks 511 to 512 and 31 to 32 (0.05 LSB
+       worst error against the endpoint line at every corner).
    * - M8
      - TRIM 32 was not the nominal reference width.
      - minor
@@ -117,7 +119,7 @@ Plan review
      - An instantaneous supply current would catch shifter spikes.
      - minor
      - Supply current averaged over the last 2 us of each code dwell.
-     - whole prints i_supply_max_ua.
+     - whole prints i_supply_max_ua: 42.2 uA at typical.
    * - M10
      - At C = 0 OA1 rails and the 31 to 32 step arrives late.
      - minor

@@ -31,11 +31,11 @@ layout. Nothing has been extracted yet: the coarse array is not drawn.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| function_typical: full-scale error after the circuit's own calibration | 1.5 % | WHOLE_TYP | whole, typical, signoff run | schematic with logic in d_cosim |
-| function: the same at every corner | 1.5 % | WHOLE_ALL | whole, three corners, signoff run | schematic with logic in d_cosim |
-| cal_cycles: RST_N rising to DONE | 100 cycles | WHOLE_CYC | whole, three corners | schematic with logic |
-| supply_current: VDDA, VDDD and IBIAS after calibration | 80 uA | WHOLE_SUP | whole, typical | schematic |
-| settling (stretch): 0 to 1023 into 20 kOhm and 5 pF | 20 us | WHOLE_SET | whole, three corners | schematic |
+| function_typical: full-scale error after the circuit's own calibration | 1.5 % | -0.35 % (TRIM 28) | whole, typical, signoff run | schematic with logic in d_cosim |
+| function: the same at every corner | 1.5 % | -0.35 / +0.17 / -0.27 % at typical / slow / fast (TRIM 28 / 2 / 53) | whole, three corners, signoff run | schematic with logic in d_cosim |
+| cal_cycles: RST_N rising to DONE | 100 cycles | 78 at every corner | whole, three corners | schematic with logic |
+| supply_current: VDDA, VDDD and IBIAS after calibration | 80 uA | 42.2 uA (slow 34.6, fast 49.9) | whole, typical | schematic |
+| settling (stretch): 0 to 1023 into 20 kOhm and 5 pF | 20 us | 3.7 / 4.4 / 3.4 us | whole, three corners | schematic |
 | oa1_phase_margin | 45 deg | 62.6 / 66.5 / 58.7 deg | stab_oa1, typical / slow / fast | schematic, block bench |
 | oa2_phase_margin | 45 deg | 65.9 / 69.1 / 62.8 deg | stab_oa2, typical / slow / fast | schematic, block bench |
 | oa3_phase_margin | 45 deg | 88.3 / 85.1 / 61.6 deg | stab_oa3, typical / slow / fast | schematic, block bench |
@@ -49,6 +49,13 @@ blocks were designed, not part of `signoff run`): the comparator decides a 0.05 
 a 25 % step with 2 pF on IREF, its trip lies within 0.007 % of IREF / (1 + d), and the mirror ratio sigma is 0.05 to
 0.057 % from the device areas. S_REL measures 237 to 580 Ohm over 0.9 to 2.6 V. The shifter switches in 1.3 to 6.8
 ns into 0.5 pF, also at VDDD 1.08 V against VDDA 3.6 V, and powers up with its output below 3.1 mV with VDDD absent.
+
+The whole-bench figures come from the three whole runs of the first full `signoff run` (23 minutes each on
+8 shared cores). That run's post script stopped on a missing run-time line, so the figures were computed by
+`meas/whole.tcl` from the same runs' data after that line was fixed. The walk's worst error against the endpoint
+line was 0.05 LSB, and the sourced charge at release and after a second reset was 0.014 to 0.016 pC and 0.011 to
+0.058 pC. The pin shows narrow switching spikes at release (about 460 uA peak at typical) and at code changes (up
+to about 100 uA), which no row judges yet.
 
 The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
