@@ -13,14 +13,14 @@ proc run_times {spec_dir} {
     return $rows
 }
 
-# Longest run and run count of each bench
+# Longest run, run count and summed time of each bench
 proc bench_summary {rows} {
     set summary [dict create]
     foreach row $rows {
         lassign $row bench run seconds
-        if {![dict exists $summary $bench]} { dict set summary $bench [list 0 0] }
-        lassign [dict get $summary $bench] longest count
-        dict set summary $bench [list [expr {max($longest, $seconds)}] [incr count]]
+        if {![dict exists $summary $bench]} { dict set summary $bench [list 0 0 0] }
+        lassign [dict get $summary $bench] longest count total
+        dict set summary $bench [list [expr {max($longest, $seconds)}] [incr count] [expr {$total + $seconds}]]
     }
     return $summary
 }
@@ -32,8 +32,15 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         exit 1
     }
     set rows [run_times $spec_dir]
-    dict for {bench value} [bench_summary $rows] {
-        lassign $value longest count
-        puts [format "%-12s %4d runs, longest %6d s" $bench $count $longest]
+    if {[llength $rows] == 0} {
+        puts stderr "bench_times: no bench run with a log under $spec_dir"
+        exit 1
     }
+    set all 0
+    dict for {bench value} [bench_summary $rows] {
+        lassign $value longest count total
+        puts [format "%-12s %4d runs, longest %6d s, all runs %7d s" $bench $count $longest $total]
+        incr all $total
+    }
+    puts [format "all bench runs: %.1f min (one thread each, so this bounds their CPU time)" [expr {$all / 60.0}]]
 }
