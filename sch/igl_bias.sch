@@ -15,52 +15,52 @@ C {iopin.sym} -400 -420 0 0 {name=p7 lab=IB2}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=IB3}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=IB4}
 C {iopin.sym} -400 -330 0 0 {name=p9k lab=IKEEP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=30u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=IBIAS}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l13 lab=VSS}
-T {2 uA diode, long L for mirror accuracy} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN1 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 uA diode, 180 um2 so Iref_int spreads about 0.3 %} 60 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN1 l=30u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l14 lab=PB}
 C {lab_pin.sym} 180 0 0 0 {name=l15 lab=IBIAS}
 C {lab_pin.sym} 220 30 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l17 lab=VSS}
 T {1:1 into the pmos diode} 260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -250 0 0 {name=MP0 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -250 0 0 {name=MP0 l=15u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l18 lab=VDDA}
 C {lab_pin.sym} 180 -250 0 0 {name=l19 lab=PB}
 C {lab_pin.sym} 220 -220 0 1 {name=l20 lab=PB}
 C {lab_pin.sym} 220 -250 0 1 {name=l21 lab=VDDA}
-T {pmos diode at 2 uA} 260 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=MP1 l=10u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pmos diode at 2 uA, same L as MP1} 260 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=MP1 l=15u w=48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 1 {name=l22 lab=VDDA}
 C {lab_pin.sym} 380 -250 0 0 {name=l23 lab=PB}
 C {lab_pin.sym} 420 -220 0 1 {name=l24 lab=VG}
 C {lab_pin.sym} 420 -250 0 1 {name=l25 lab=VDDA}
 T {8x: Iref_int 16 uA into the reference diode} 460 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MB1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MB1 l=30u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l26 lab=IB1}
 C {lab_pin.sym} 580 0 0 0 {name=l27 lab=IBIAS}
 C {lab_pin.sym} 620 30 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l29 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MB2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MB2 l=30u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l30 lab=IB2}
 C {lab_pin.sym} 780 0 0 0 {name=l31 lab=IBIAS}
 C {lab_pin.sym} 820 30 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l33 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MB3 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MB3 l=30u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l34 lab=IB3}
 C {lab_pin.sym} 980 0 0 0 {name=l35 lab=IBIAS}
 C {lab_pin.sym} 1020 30 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l37 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MB4 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MB4 l=30u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l38 lab=IB4}
 C {lab_pin.sym} 1180 0 0 0 {name=l39 lab=IBIAS}
 C {lab_pin.sym} 1220 30 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l41 lab=VSS}
 T {half of MN0: 1 uA to OA1, OA2, OA3 and the comparator} 660 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MR1 l=14u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MR1 l=21u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l42 lab=NP1}
 C {lab_pin.sym} -20 400 0 0 {name=l43 lab=VG}
 C {lab_pin.sym} 20 430 0 1 {name=l44 lab=VSS}
@@ -83,13 +83,13 @@ C {lab_pin.sym} 180 400 0 0 {name=l55 lab=NX}
 C {lab_pin.sym} 220 430 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l57 lab=VSS}
 T {W/L one ninth of the replica: Vgs = Vth + 3 Vov} 260 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MF l=14u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MF l=21u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l58 lab=VDDA}
 C {lab_pin.sym} 380 400 0 0 {name=l59 lab=NX}
 C {lab_pin.sym} 420 430 0 1 {name=l60 lab=VREF}
 C {lab_pin.sym} 420 400 0 1 {name=l61 lab=VSS}
 T {follower at replica density: VREF about 2 Vov above VSS} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MR2 l=14u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MR2 l=21u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l62 lab=VREF}
 C {lab_pin.sym} 580 400 0 0 {name=l63 lab=VG}
 C {lab_pin.sym} 620 430 0 1 {name=l64 lab=VSS}

@@ -14,12 +14,12 @@ C {ipin.sym} -400 -550 0 0 {name=p6 lab=ROW}
 C {ipin.sym} -400 -520 0 0 {name=p7 lab=COL}
 C {ipin.sym} -400 -490 0 0 {name=p8 lab=PREV}
 C {opin.sym} -400 -460 0 0 {name=p9 lab=NEXT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MU l=14u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MU l=21u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l10 lab=DU}
 C {lab_pin.sym} -20 600 0 0 {name=l11 lab=VG}
 C {lab_pin.sym} 20 630 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l13 lab=VSS}
-T {unit: W L = 84 um2 for 0.46 % sigma at 1.6 uA} 60 640 0 0 0.2 0.2 {}
+T {unit: W L = 189 um2 for about 0.35 % sigma at 1.6 uA} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MPN1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l14 lab=VDDA}
 C {lab_pin.sym} -20 -300 0 0 {name=l15 lab=ROW}
