@@ -22,8 +22,9 @@ module igl_ctrl (
     output logic [5:0]  TRIM_OUT
 );
 
-    localparam logic [4:0] SETTLE_LAST = 5'd19;   // 20 cycles at code 1023
-    localparam logic [2:0] PHASE_LAST = 3'd7;     // 8 cycles a trim bit
+    localparam logic [4:0] SETTLE_LAST = 5'd11;   // 12 cycles at code 1023
+    localparam logic [3:0] PHASE_LAST = 4'd9;     // 10 cycles a trim bit: VG takes up to 2.8 us after a step
+    localparam logic [4:0] HAND_OVER_LAST = 5'd2; // 3 cycles for OA3 to lift NDUM after REL
     localparam logic [5:0] TRIM_RESET = 6'd32;
 
     typedef enum logic [3:0] {
@@ -34,8 +35,8 @@ module igl_ctrl (
         CODE_TO_ZERO,
         ZERO_SETTLED,
         LEAVE_CALIBRATION,
-        RELEASE_OUTPUT,
         SWITCH_FOLLOWER,
+        RELEASE_OUTPUT,
         HAND_OVER,
         RUN
     } state_t;
@@ -83,13 +84,13 @@ module igl_ctrl (
     state_t     state;
     logic [4:0] wait_count;
     logic [2:0] trim_bit;
-    logic [2:0] phase;
+    logic [3:0] phase;
     logic [5:0] trim_next;
 
     always_comb begin
         trim_next = TRIM;
         if (state == SEARCH) begin
-            if (phase == 3'd0)
+            if (phase == 4'd0)
                 trim_next[trim_bit] = 1'b1;
             else if (phase == PHASE_LAST)
                 trim_next[trim_bit] = cmp_sync;
@@ -136,8 +137,9 @@ module igl_ctrl (
 
                 // Trial bit, settle, CMP through its synchroniser, decide
                 SEARCH: begin
-                    phase <= phase + 3'd1;
+                    phase <= phase + 4'd1;
                     if (phase == PHASE_LAST) begin
+                        phase    <= '0;
                         trim_bit <= trim_bit - 3'd1;
                         if (trim_bit == 3'd0)
                             state <= STOP_COMPARATOR;
@@ -156,21 +158,29 @@ module igl_ctrl (
 
                 LEAVE_CALIBRATION: begin
                     CAL_EN <= 1'b0;
+                    state  <= SWITCH_FOLLOWER;
+                end
+
+                // OA3 takes unit 0's current from NDUM before the pin is connected, so from REL on the pin
+                // carries only code 0's current
+                SWITCH_FOLLOWER: begin
+                    HOLD   <= 1'b0;
+                    OA3_EN <= 1'b1;
                     state  <= RELEASE_OUTPUT;
                 end
 
                 RELEASE_OUTPUT: begin
-                    REL   <= 1'b1;
-                    state <= SWITCH_FOLLOWER;
+                    REL        <= 1'b1;
+                    wait_count <= '0;
+                    state      <= HAND_OVER;
                 end
 
-                SWITCH_FOLLOWER: begin
-                    HOLD   <= 1'b0;
-                    OA3_EN <= 1'b1;
-                    state  <= HAND_OVER;
+                // NDUM drooped with NOUT while both were isolated
+                HAND_OVER: begin
+                    wait_count <= wait_count + 5'd1;
+                    if (wait_count == HAND_OVER_LAST)
+                        state <= RUN;
                 end
-
-                HAND_OVER: state <= RUN;
 
                 default: state <= RUN;
             endcase

@@ -103,6 +103,11 @@ module logic_tb #(
         if (monitoring && REL && CAL_EN)
             fail("REL high while CAL_EN is high");
 
+    // NDUM must be OA3's before the pin is connected, else the pin sinks unit 0's current through S_HOLD
+    always @(negedge CLK)
+        if (monitoring && REL && HOLD)
+            fail("REL high while HOLD is high");
+
     always @(posedge CLK) if (monitoring) begin
         #1;
         if (!is_thermometer(FINE))
@@ -186,8 +191,8 @@ module logic_tb #(
         if (CAL_SAT !== (expected == 0 || expected == 63))
             fail($sformatf("%s: CAL_SAT %b at trim %0d", label, CAL_SAT, TRIM));
         if (!(cal_en_rise > 0 && code_zero == cmp_en_fall + 2 && cal_en_fall == code_zero + 1
-              && rel_rise == cal_en_fall + 1 && hold_fall == rel_rise + 1 && oa3_rise == hold_fall
-              && done_rise == hold_fall + 2))
+              && hold_fall == cal_en_fall + 1 && oa3_rise == hold_fall && rel_rise == hold_fall + 1
+              && done_rise == rel_rise + 4))
             fail($sformatf({"%s: release order, cycles CAL_EN up %0d, CMP_EN down %0d, code 0 %0d, CAL_EN down %0d, ",
                             "REL up %0d, HOLD down %0d, OA3_EN up %0d, DONE up %0d"}, label, cal_en_rise,
                            cmp_en_fall, code_zero, cal_en_fall, rel_rise, hold_fall, oa3_rise, done_rise));
