@@ -18,6 +18,16 @@ idum ndum 0 0
 * disabled copy, output forced
 ib4 ib4 0 {1u*ibias_rel}
 xoff vdda 0 nout noff noff ib4 0 vdda igl_ota_miller
+
+* start-up with the input below range, as at release: NOUT drooped to VSS, then the pin lifts it
+vdda4 vdda4 0 {vdd}
+vinst ninst 0 pwl(0 0 3u 0 3.1u 0.9 13u 0.9 13.1u 0 16u 0 16.1u 2.6 26u 2.6)
+venst enst 0 pwl(0 0 1u 0 1.01u {vdd})
+venbst enbst 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+ib5 ib5 0 {1u*ibias_rel}
+xst vdda4 0 ninst ndst ndst ib5 enst enbst igl_ota_miller
+cdst ndst 0 0.5p
+idst ndst 0 1.6u
 vforce nforce 0 1.5
 vprobe nforce noff 0
 
@@ -149,6 +159,34 @@ echo "err_in_0p85_mv = $&err_low"
 echo "err_in_2p65_mv = $&err_high"
 echo "err_max_mv = $&err_max"
 echo "idd_max_ua = $&idd_max"
+
+* start-up: time for NDUM to follow the input within 10 mV after each step
+tran 10n 26u 0 50n
+let error = abs(v(ndst) - v(ninst))
+let n = length(time)
+let k = 0
+let start_low = 0
+let start_high = 0
+while k < n
+  if time[k] > 3.1u
+    if time[k] < 13u
+      if error[k] > 0.01
+        let start_low = time[k] - 3.1u
+      end
+    end
+  end
+  if time[k] > 16.1u
+    if error[k] > 0.01
+      let start_high = time[k] - 16.1u
+    end
+  end
+  let k = k + 1
+end
+let start_low_us = start_low * 1e6
+let start_high_us = start_high * 1e6
+let final_low = error[n-1]
+echo "start_0p9_us = $&start_low_us"
+echo "start_2p6_us = $&start_high_us"
 .endc
 
 .end
