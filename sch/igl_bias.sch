@@ -60,7 +60,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l39 lab=IBIAS}
 C {lab_pin.sym} 1220 30 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l41 lab=VSS}
 T {half of MN0: 1 uA to OA1, OA2, OA3 and the comparator} 660 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MR1 l=21u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MR1 l=24u w=5.16u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l42 lab=NP1}
 C {lab_pin.sym} -20 400 0 0 {name=l43 lab=VG}
 C {lab_pin.sym} 20 430 0 1 {name=l44 lab=VSS}
@@ -83,13 +83,13 @@ C {lab_pin.sym} 180 400 0 0 {name=l55 lab=NX}
 C {lab_pin.sym} 220 430 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l57 lab=VSS}
 T {W/L one ninth of the replica: Vgs = Vth + 3 Vov} 260 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MF l=21u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MF l=24u w=5.16u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l58 lab=VDDA}
 C {lab_pin.sym} 380 400 0 0 {name=l59 lab=NX}
 C {lab_pin.sym} 420 430 0 1 {name=l60 lab=VREF}
 C {lab_pin.sym} 420 400 0 1 {name=l61 lab=VSS}
 T {follower at replica density: VREF about 2 Vov above VSS} 460 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MR2 l=21u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MR2 l=24u w=5.16u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l62 lab=VREF}
 C {lab_pin.sym} 580 400 0 0 {name=l63 lab=VG}
 C {lab_pin.sym} 620 430 0 1 {name=l64 lab=VSS}

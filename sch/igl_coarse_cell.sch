@@ -14,12 +14,12 @@ C {ipin.sym} -400 -550 0 0 {name=p6 lab=ROW}
 C {ipin.sym} -400 -520 0 0 {name=p7 lab=COL}
 C {ipin.sym} -400 -490 0 0 {name=p8 lab=PREV}
 C {opin.sym} -400 -460 0 0 {name=p9 lab=NEXT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MU l=21u w=9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MU l=24u w=10.32u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l10 lab=DU}
 C {lab_pin.sym} -20 600 0 0 {name=l11 lab=VG}
 C {lab_pin.sym} 20 630 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l13 lab=VSS}
-T {unit: W L = 189 um2 for about 0.35 % sigma at 1.6 uA} 60 640 0 0 0.2 0.2 {}
+T {unit: 12 fingers of the trim finger, 248 um2 for about 0.3 % sigma at 1.6 uA} 60 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MPN1 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l14 lab=VDDA}
 C {lab_pin.sym} -20 -300 0 0 {name=l15 lab=ROW}
@@ -133,10 +133,8 @@ C {lab_pin.sym} 920 270 0 1 {name=l98 lab=VDDA}
 C {lab_pin.sym} 880 300 0 0 {name=l99 lab=ENF}
 C {lab_pin.sym} 920 330 0 1 {name=l100 lab=MIDF}
 C {lab_pin.sym} 920 300 0 1 {name=l101 lab=VDDA}
-C {sg13g2_pr/cap_cpara.sym} 1100 450 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1100 420 0 1 {name=l102 lab=DU}
 C {lab_pin.sym} 1100 480 0 1 {name=l103 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 450 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1200 420 0 1 {name=l104 lab=NEXT}
 C {lab_pin.sym} 1200 480 0 1 {name=l105 lab=VSS}
 T {estimated wire loads} 1100 370 0 0 0.2 0.2 {}

@@ -4,87 +4,87 @@
 * (row r = C/8, column C%8 on even rows and 7-C%8 on odd rows), so a one-step
 * change of C moves exactly one select line.
 *
-* Width unit wu = 9u/12.6 = 0.714u at L = 21u. A cell is 12.6 wu, the
-* reference is 93 fixed wu plus TRIM wu, nominally 126 wu at TRIM 33, so a
-* unit carries Iref_int / 10 = 1.6 uA there.
+* Every matched device is built from one finger, 0.86u/24u, so their ratios hold
+* over temperature (a 1.1u/28u trim finger against a 9u/21u unit drifted the full
+* scale by 1.3 % from 0 to 85 C). A unit is 12 fingers, the reference 88 fixed
+* fingers plus TRIM, nominally 120 at TRIM 32, so a unit carries Iref_int / 10.
 
 .subckt igl_coarse_array VDDA VSS VG NC NF
 + ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5
 
-* reference quarters, one at each corner of the array: 23.25 wu each
-xrefq0 VG VG VSS VSS sg13_hv_nmos w=16.61u l=21u ng=1 m=1
-xrefq1 VG VG VSS VSS sg13_hv_nmos w=16.61u l=21u ng=1 m=1
-xrefq2 VG VG VSS VSS sg13_hv_nmos w=16.61u l=21u ng=1 m=1
-xrefq3 VG VG VSS VSS sg13_hv_nmos w=16.61u l=21u ng=1 m=1
+* reference quarters, one at each corner of the array: 22 fingers each
+xrefq0 VG VG VSS VSS sg13_hv_nmos w=18.92u l=24u ng=22 m=1
+xrefq1 VG VG VSS VSS sg13_hv_nmos w=18.92u l=24u ng=22 m=1
+xrefq2 VG VG VSS VSS sg13_hv_nmos w=18.92u l=24u ng=22 m=1
+xrefq3 VG VG VSS VSS sg13_hv_nmos w=18.92u l=24u ng=22 m=1
 
-* Trim segments of 1 to 32 identical fingers, each switched onto VG or held off at VSS.
-* A 1.1u/28u finger carries one wu within 3 % at every corner (narrow 0.714u/21u
-* fingers carry only 0.81 wu), and its 31 um2 keep a finger's sigma under 1 %.
-xfing0_0 DT0 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing1_0 DT1 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing1_1 DT1 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing2_0 DT2 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing2_1 DT2 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing2_2 DT2 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing2_3 DT2 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing3_0 DT3 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing3_1 DT3 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing3_2 DT3 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing3_3 DT3 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing3_4 DT3 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing3_5 DT3 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing3_6 DT3 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing3_7 DT3 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_0 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_1 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_2 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_3 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_4 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_5 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_6 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_7 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_8 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_9 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_10 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_11 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_12 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_13 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_14 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing4_15 DT4 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_0 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_1 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_2 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_3 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_4 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_5 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_6 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_7 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_8 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_9 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_10 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_11 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_12 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_13 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_14 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_15 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_16 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_17 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_18 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_19 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_20 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_21 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_22 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_23 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_24 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_25 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_26 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_27 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_28 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_29 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_30 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-xfing5_31 DT5 VG VSS VSS sg13_hv_nmos w=1.1u l=28u ng=1 m=1
-* on switches: at most 4.1 uA, a few mV across them
+* trim segments of 1 to 32 fingers, each switched onto VG or held off at VSS
+xfing0_0 DT0 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_0 DT1 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_1 DT1 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_0 DT2 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_1 DT2 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_2 DT2 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_3 DT2 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_0 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_1 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_2 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_3 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_4 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_5 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_6 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_7 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_0 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_1 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_2 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_3 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_4 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_5 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_6 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_7 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_8 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_9 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_10 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_11 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_12 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_13 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_14 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_15 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_0 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_1 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_2 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_3 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_4 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_5 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_6 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_7 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_8 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_9 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_10 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_11 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_12 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_13 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_14 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_15 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_16 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_17 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_18 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_19 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_20 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_21 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_22 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_23 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_24 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_25 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_26 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_27 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_28 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_29 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_30 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_31 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+
+* on switches: at most 4.3 uA, a few mV across them
 xsw0 VG TRIM0 DT0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xsw1 VG TRIM1 DT1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 xsw2 VG TRIM2 DT2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
@@ -134,7 +134,4 @@ xcell30 VDDA VSS VG NC NF ROW3 COL1 CHAIN29 CHAIN30 igl_coarse_cell
 xcell31 VDDA VSS VG NC NF ROW3 COL0 CHAIN30 CHAIN31 igl_coarse_cell
 
 * estimated wire loads: straps across the 4 x 8 array
-xcwnc NC VSS cparasitic C=400f
-xcwnf NF VSS cparasitic C=400f
-xcwvg VG VSS cparasitic C=400f
 .ends igl_coarse_array
