@@ -133,11 +133,6 @@ C {lab_pin.sym} 920 270 0 1 {name=l98 lab=VDDA}
 C {lab_pin.sym} 880 300 0 0 {name=l99 lab=ENF}
 C {lab_pin.sym} 920 330 0 1 {name=l100 lab=MIDF}
 C {lab_pin.sym} 920 300 0 1 {name=l101 lab=VDDA}
-C {lab_pin.sym} 1100 420 0 1 {name=l102 lab=DU}
-C {lab_pin.sym} 1100 480 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1200 420 0 1 {name=l104 lab=NEXT}
-C {lab_pin.sym} 1200 480 0 1 {name=l105 lab=VSS}
-T {estimated wire loads} 1100 370 0 0 0.2 0.2 {}
 T {SEL inverter, minimum size} 460 -160 0 0 0.2 0.2 {}
 T {NOR to NC, minimum size: no load but two switch gates} 660 -460 0 0 0.2 0.2 {}
 T {NEXT inverter drives one PREV input} 1060 -360 0 0 0.2 0.2 {}

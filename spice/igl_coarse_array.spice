@@ -132,6 +132,4 @@ xcell28 VDDA VSS VG NC NF ROW3 COL3 CHAIN27 CHAIN28 igl_coarse_cell
 xcell29 VDDA VSS VG NC NF ROW3 COL2 CHAIN28 CHAIN29 igl_coarse_cell
 xcell30 VDDA VSS VG NC NF ROW3 COL1 CHAIN29 CHAIN30 igl_coarse_cell
 xcell31 VDDA VSS VG NC NF ROW3 COL0 CHAIN30 CHAIN31 igl_coarse_cell
-
-* estimated wire loads: straps across the 4 x 8 array
 .ends igl_coarse_array
