@@ -78,3 +78,9 @@ C {sg13g2_pr/cap_cmim.sym} 1920 480 0 0 {name=C2 model=cap_cmim w=4u l=4u m=1 sp
 C {lab_pin.sym} 1920 450 0 1 {name=l48 lab=Y}
 C {lab_pin.sym} 1920 510 0 1 {name=l49 lab=VSS}
 T {holds Y low at power-up} 1880 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=M11 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l50 lab=Y}
+C {lab_pin.sym} -20 720 0 0 {name=l51 lab=X}
+C {lab_pin.sym} 20 750 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 20 720 0 1 {name=l53 lab=VSS}
+T {weak keeper, holds Y low without VDDD} -40 770 0 0 0.2 0.2 {}
