@@ -7,46 +7,53 @@
 
 * supplies: VDDA first, VDDD {vddd_delay} later; the logic's drivers have their own VDDD
 .param vddd_delay=2u
+.param t_offset={vddd_delay-2u}
+.csparam t_stop={235u+t_offset}
 vvdda VDDA 0 pwl(0 0 2u {vdd})
 vvddd VDDD 0 pwl(0 0 {2u+vddd_delay} 0 {4u+vddd_delay} {vddd})
 vvddl VDDL 0 pwl(0 0 {2u+vddd_delay} 0 {4u+vddd_delay} {vddd})
 
-* bias and reference, each running out of compliance at its rail
-bibias VDDA IBIAS i = {2u*ibias_rel} * tanh(max(v(VDDA) - v(IBIAS), 0) / 0.1)
+* bias and reference, each running out of compliance at its rail. The bias source leaves compliance smoothly,
+* because its kink at VDDA = IBIAS stopped the slow corner's power-up once the shifters had keepers, and its
+* exponent is bounded, because a Newton iterate far out made it overflow at fast.
+bibias VDDA IBIAS i = {2u*ibias_rel} * tanh(0.02 * ln(1 + exp(min((v(VDDA) - v(IBIAS)) / 0.02, 50))) / 0.1)
 ribias VDDA IBIAS 100meg
 biref IREF 0 i = 51.2u * tanh(max(v(IREF), 0) / 0.05)
 riref IREF 0 100meg
 ciref IREF 0 2p
 
-* 1 MHz clock and reset, 5 ns edges through 50 Ohm
+* 1 MHz clock, 5 ns edges through 50 Ohm
 vclk CLKS 0 pulse(0 {vddd} {5u+vddd_delay} 5n 5n 495n 1u)
 rclk CLKS CLK 50
 cclk CLK 0 10f
-.param t_rst=10u t_rst2=227u
+
+* reset, 5 ns edges through 50 Ohm
+.param t_rst=10u t_rst2={227u+t_offset}
 vrst RSTS 0 pwl(0 0 {t_rst+vddd_delay} 0 {t_rst+vddd_delay+5n} {vddd} {t_rst2} {vddd} {t_rst2+5n} 0)
 rrst RSTS RST_N 50
 crst RST_N 0 10f
 
-* user code: walk 0 1 31 32 33 511 512 992 1023 with 10 us dwells from 100 us, then 0 and a step to 1023 at 200 us
-vcode0 CODES0 0 pwl(0 0 110.000u {0*vddd} 110.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 140.000u {0*vddd} 140.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+* user code: walk 0 1 31 32 33 511 512 992 1023 with 10 us dwells from 100 us, then 0 and a step to 1023 at 200 us,
+* all later by the supply delay beyond 2 us
+vcode0 CODES0 0 pwl(0 0 110.000u {0*vddd} 110.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 140.000u {0*vddd} 140.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode0 CODES0 CODE0 50
-vcode1 CODES1 0 pwl(0 0 120.000u {0*vddd} 120.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode1 CODES1 0 pwl(0 0 120.000u {0*vddd} 120.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode1 CODES1 CODE1 50
-vcode2 CODES2 0 pwl(0 0 120.000u {0*vddd} 120.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode2 CODES2 0 pwl(0 0 120.000u {0*vddd} 120.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode2 CODES2 CODE2 50
-vcode3 CODES3 0 pwl(0 0 120.000u {0*vddd} 120.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode3 CODES3 0 pwl(0 0 120.000u {0*vddd} 120.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode3 CODES3 CODE3 50
-vcode4 CODES4 0 pwl(0 0 120.000u {0*vddd} 120.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode4 CODES4 0 pwl(0 0 120.000u {0*vddd} 120.005u {1*vddd} 130.000u {1*vddd} 130.005u {0*vddd} 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 180.000u {0*vddd} 180.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode4 CODES4 CODE4 50
-vcode5 CODES5 0 pwl(0 0 130.000u {0*vddd} 130.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 170.000u {0*vddd} 170.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode5 CODES5 0 pwl(0 0 130.000u {0*vddd} 130.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 170.000u {0*vddd} 170.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode5 CODES5 CODE5 50
-vcode6 CODES6 0 pwl(0 0 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 170.000u {0*vddd} 170.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode6 CODES6 0 pwl(0 0 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 170.000u {0*vddd} 170.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode6 CODES6 CODE6 50
-vcode7 CODES7 0 pwl(0 0 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 170.000u {0*vddd} 170.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode7 CODES7 0 pwl(0 0 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 170.000u {0*vddd} 170.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode7 CODES7 CODE7 50
-vcode8 CODES8 0 pwl(0 0 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 170.000u {0*vddd} 170.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode8 CODES8 0 pwl(0 0 150.000u {0*vddd} 150.005u {1*vddd} 160.000u {1*vddd} 160.005u {0*vddd} 170.000u {0*vddd} 170.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode8 CODES8 CODE8 50
-vcode9 CODES9 0 pwl(0 0 160.000u {0*vddd} 160.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd})
+vcode9 CODES9 0 pwl(0 0 160.000u {0*vddd} 160.005u {1*vddd} 190.000u {1*vddd} 190.005u {0*vddd} 200.000u {0*vddd} 200.005u {1*vddd}) td={t_offset}
 rcode9 CODES9 CODE9 50
 
 * into the logic; one threshold, because a level between two would give Verilog a second edge
@@ -146,6 +153,7 @@ xbhold HOLD a_hold VDDL 0 sg13g2_buf_1
 xboa3_en OA3_EN a_oa3_en VDDL 0 sg13g2_buf_1
 
 * the IP, with its pin into 20 kOhm to 2.6 V and 5 pF through a 0 V probe
+.param r_load=20k v_load=2.6
 xdut VDDA VDDD VSS IOUT IBIAS IREF
 + ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 COL4 COL5
 + COL6 COL7 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7
@@ -157,17 +165,17 @@ xdut VDDA VDDD VSS IOUT IBIAS IREF
 vvss VSS 0 0
 ccmp CMP 0 5f
 vprobe IOUT PIN 0
-rload PIN VLOAD 20k
-vload VLOAD 0 2.6
+rload PIN VLOAD {r_load}
+vload VLOAD 0 {v_load}
 cload PIN 0 5p
 
 .control
 option num_threads=1 method=gear
 * The sign-off reltol of 1e-4 doubles this transient's timepoints; 1e-3 still resolves 0.05 % of full scale
 option reltol=1e-3
-save i(vprobe) i(vvdda) i(vvddd) v(RST_N) v(a_done) v(a_cal_sat) v(a_trim_out5) v(a_trim_out4) v(a_trim_out3) v(a_trim_out2) v(a_trim_out1) v(a_trim_out0) v(PIN)
-tran 20n 235u 0 200n uic
-wrdata whole.dat i(vprobe) i(vvdda) i(vvddd) v(RST_N) v(a_done) v(a_cal_sat) v(a_trim_out5) v(a_trim_out4) v(a_trim_out3) v(a_trim_out2) v(a_trim_out1) v(a_trim_out0)
+save i(vprobe) i(vvdda) i(vvddd) v(RST_N) v(a_done) v(a_cal_sat) v(a_trim_out5) v(a_trim_out4) v(a_trim_out3) v(a_trim_out2) v(a_trim_out1) v(a_trim_out0) v(REL) v(VDDA) v(VDDD) v(PIN)
+tran 20n $&t_stop 0 200n uic
+wrdata whole.dat i(vprobe) i(vvdda) i(vvddd) v(RST_N) v(a_done) v(a_cal_sat) v(a_trim_out5) v(a_trim_out4) v(a_trim_out3) v(a_trim_out2) v(a_trim_out1) v(a_trim_out0) v(REL) v(VDDA) v(VDDD)
 rusage elapsed
 .endc
 .end

@@ -5,7 +5,7 @@ namespace eval whole {
     variable lsb 50e-9
     variable period 1e-6
     # columns of whole.dat, in the order the deck writes them
-    variable columns {probe vdda vddd rst_n done cal_sat trim5 trim4 trim3 trim2 trim1 trim0}
+    variable columns {probe vdda vddd rst_n done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 rel vdda_level vddd_level}
 }
 
 # Columns of a wrdata file as a dict of lists, with the time axis under "time"
@@ -101,6 +101,16 @@ proc whole::positive_charge {times values t1 t2} {
     return [list $charge $peak]
 }
 
+# Largest magnitude of the signal's average over consecutive windows of the given width in [t1, t2]
+proc whole::window_max {times values t1 t2 width} {
+    if {$t2 - $t1 < $width} { error "span $t1 $t2 shorter than one window" }
+    set worst 0.0
+    for {set start $t1} {$start + $width <= $t2 + 1e-12} {set start [expr {$start + $width}]} {
+        set worst [expr {max($worst, abs([average $times $values $start [expr {$start + $width}]]))}]
+    }
+    return $worst
+}
+
 # Last time in [t1, t2] at which a signal lies further than tolerance from final, minus t1
 proc whole::settle_time {times values t1 t2 final tolerance} {
     set last $t1
@@ -125,11 +135,25 @@ proc whole::report {path schedule} {
     set high 0.0
     foreach v [dict get $data rst_n] { if {$v > $high} { set high $v } }
     set half [expr {$high / 2}]
+
+    # supply times, which move the schedule with VDDD's delay
+    set vdda_high [tcl::mathfunc::max {*}[dict get $data vdda_level]]
+    set vddd_high [tcl::mathfunc::max {*}[dict get $data vddd_level]]
+    set t_vdda_up [crossing $times [dict get $data vdda_level] [expr {0.9 * $vdda_high}] rise]
+    set t_vddd_on [crossing $times [dict get $data vddd_level] [expr {0.05 * $vddd_high}] rise]
+    set t_vddd_mid [crossing $times [dict get $data vddd_level] [expr {0.5 * $vddd_high}] rise]
+    if {$t_vdda_up eq "" || $t_vddd_on eq "" || $t_vddd_mid eq ""} { error "a supply never rises" }
+    if {$t_vddd_on <= $t_vdda_up} { error "VDDD rises before VDDA is up" }
+    set shift [expr {$t_vddd_mid - $vddd_mid}]
+    foreach name {walk_start t_step t_rst2} { set $name [expr {[set $name] + $shift}] }
+
     set t_rst [crossing $times [dict get $data rst_n] $half rise]
     if {$t_rst eq ""} { error "RST_N never rises" }
     set t_done [crossing $times [dict get $data done] $half rise $t_rst]
     if {$t_done eq ""} { error "DONE never rises" }
     if {$t_done > $walk_start} { error "DONE rises after the walk starts" }
+    set t_rel [crossing $times [dict get $data rel] $half rise $t_rst]
+    if {$t_rel eq "" || $t_rel > $t_done} { error "REL does not rise before DONE" }
 
     # trim and saturation, read before the second reset
     set trim 0
@@ -172,8 +196,18 @@ proc whole::report {path schedule} {
     lassign [positive_charge $times $source 0 $t_end] q_all peak_all
     set prerelease 0.0
     foreach t $times v $sink {
-        if {$t >= $t_rst && $t <= $t_done - 4 * $period} { set prerelease [expr {max($prerelease, abs($v))}] }
+        if {$t >= $t_rst && $t <= $t_rel} { set prerelease [expr {max($prerelease, abs($v))}] }
     }
+
+    # VDDA current while VDDD is absent, over the second half of the gap between the supplies
+    set vdda_current {}
+    foreach v [dict get $data vdda] { lappend vdda_current [expr {-$v}] }
+    set vddd_off [average $times $vdda_current [expr {($t_vdda_up + $t_vddd_on) / 2}] $t_vddd_on]
+
+    # pin current from VDDA up to REL, and from shortly after REL to DONE
+    set before_release [average $times $sink $t_vdda_up $t_rel]
+    set before_release_max [window_max $times $sink $t_vdda_up $t_rel $period]
+    set release [average $times $sink [expr {$t_rel + 0.5e-6}] $t_done]
 
     puts [format "cal_cycles = %.2f" [expr {($t_done - $t_rst) / $period}]]
     puts [format "trim_out = %d" $trim]
@@ -187,6 +221,10 @@ proc whole::report {path schedule} {
     puts [format "q_source_release_pc = %.5f" [expr {$q_release * 1e12}]]
     puts [format "q_source_reset2_pc = %.5f" [expr {$q_reset * 1e12}]]
     puts [format "i_pin_prerelease_max_na = %.4f" [expr {$prerelease * 1e9}]]
+    puts [format "i_vdda_before_vddd_ua = %.3f" [expr {$vddd_off * 1e6}]]
+    puts [format "i_pin_before_release_na = %.4f" [expr {$before_release * 1e9}]]
+    puts [format "i_pin_before_release_max_na = %.4f" [expr {$before_release_max * 1e9}]]
+    puts [format "i_pin_release_na = %.4f" [expr {$release * 1e9}]]
     foreach code $walk {
         puts [format "i_code%d_ua = %.5f" $code [expr {[dict get $current $code] * 1e6}]]
     }
@@ -202,7 +240,7 @@ proc whole::run_time {deck data} {
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set schedule [dict create walk {0 1 31 32 33 511 512 992 1023} walk_start 100e-6 dwell 10e-6 \
-        t_step 200e-6 t_rst2 227e-6]
+        t_step 200e-6 t_rst2 227e-6 vddd_mid 5e-6]
     if {[llength $argv] < 1} {
         puts stderr "usage: whole.tcl FILE ?DECK?"
         exit 2
