@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH      := $(wildcard sch/*.sch)
 NETLISTS := $(patsubst sch/%.sch,build/sch/%.spice,$(SCH))
 CONFIG   := signoff/igltrimdac.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists test whole signoff check clean
 
@@ -20,6 +21,14 @@ build/sch/%.spice: sch/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# DC benches' bodies: control lines, trim search and control section, from one generator
+DC_BODIES := $(patsubst %,build/bench/%_body.inc,dc fsvout leak)
+all: $(DC_BODIES)
+
+build/bench/%_body.inc: benches/dc_fixture.tcl
+	@mkdir -p build/bench
+	tclsh benches/dc_fixture.tcl $* $@
+
 test:
 	tclsh tests/all.tcl
 
@@ -27,10 +36,44 @@ test:
 whole: all
 	signoff sim $(CONFIG) whole --corner typical
 
+# every configuration, each to its own verdict; a failed one fails the target once all have run
 signoff: all
-	signoff run $(CONFIG)
+	@failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; exit $$failed
 
 check: all test signoff
+
+# coarse array layout, its LVS schematic (the array level over the cell's netlist) and the strap variant
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+all: layout
+layout: build/layout/igl_coarse_array.gds build/layout/igl_coarse_array.spice build/layout/igl_coarse_array_straps.spice
+
+build/layout/igl_coarse_array.gds build/layout/igl_coarse_array_straps.txt &: layout/igl_coarse_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/igl_coarse_array.tcl </dev/null
+	@test -s build/layout/igl_coarse_array.gds || { echo "magic wrote no GDS"; exit 1; }
+
+build/layout/igl_coarse_array.spice: build/sch/igl_coarse_cell.spice spice/igl_coarse_array.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+build/layout/igl_coarse_array_straps.spice: layout/strap_netlist.tcl spice/igl_coarse_array.spice build/layout/igl_coarse_array_straps.txt
+	tclsh layout/strap_netlist.tcl spice/igl_coarse_array.spice build/layout/igl_coarse_array_straps.txt $@
+
+# Whole-circuit runs kept out of sign-off, one corner at a time (WHOLE_FLAGS=--schematic skips the drawn array)
+.PHONY: whole-late-vddd whole-pin-held
+WHOLE_FLAGS ?=
+
+# VDDA up 50 us before VDDD
+whole-late-vddd: all
+	signoff sim $(CONFIG) whole --corner typical --samples 0 -j 1 $(WHOLE_FLAGS) --at vddd_delay=50u \
+	  --out build/signoff/whole-late-vddd
+
+# pin held near 0.9 V through 1 kOhm in place of the 20 kOhm load
+whole-pin-held: all
+	signoff sim $(CONFIG) whole --corner slow,fast --samples 0 -j 1 $(WHOLE_FLAGS) --at r_load=1k --at v_load=0.9 \
+	  --out build/signoff/whole-pin-held
 
 clean:
 	rm -rf build

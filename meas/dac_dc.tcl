@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
-# DC figures of the DAC from a bench's code sweep (ngspice wrdata of v(code) and the probe current)
+# DC figures of the DAC from the dc, fsvout and leak benches' transient (ngspice wrdata)
 
 namespace eval dacdc {
     variable lsb_nominal 50e-9
+    variable pins {0.9 2.6}
+    # columns after the scale: probe current, dwell flag, code tag, phase tag, pin voltage
+    variable vectors 5
 }
 
-# Rows of a wrdata file as lists of numbers, scale columns dropped.
+# Rows of a wrdata file as lists of numbers, the scale columns dropped.
 # wrdata writes "scale value" for every vector, so a file of n vectors has 2n columns.
 proc dacdc::read_rows {path nvec} {
     if {![file readable $path]} { error "no data file $path" }
@@ -32,29 +35,62 @@ proc dacdc::read_rows {path nvec} {
     return $rows
 }
 
-# Sunk current by code from rows of {code ... probe_current}; the probe reads minus the sunk current.
-proc dacdc::currents {rows} {
-    set table [dict create]
+# The settled points: the last row of every dwell, as {phase code pin sunk_current}.
+# A row belongs to a dwell while the dwell flag is exactly one; the probe reads minus the sunk current.
+proc dacdc::settled {rows} {
+    set points {}
+    set previous {}
     foreach row $rows {
-        set code [expr {int(round([lindex $row 0]))}]
-        dict set table $code [expr {-[lindex $row end]}]
+        lassign $row current flag code phase pin
+        if {abs($flag - 1.0) > 1e-9 || abs($phase - round($phase)) > 1e-9 || abs($code - round($code)) > 1e-9} {
+            if {$previous ne {}} { lappend points $previous }
+            set previous {}
+            continue
+        }
+        set point [list [expr {int(round($phase))}] [expr {int(round($code))}] $pin [expr {-$current}]]
+        if {$previous ne {} && [lrange $previous 0 1] ne [lrange $point 0 1]} { lappend points $previous }
+        set previous $point
+    }
+    if {$previous ne {}} { lappend points $previous }
+    return $points
+}
+
+# Current at one phase, code and pin voltage; exactly one settled point must match.
+proc dacdc::current {points phase code pin} {
+    set found {}
+    foreach point $points {
+        lassign $point p c v i
+        if {$p == $phase && $c == $code && abs($v - $pin) < 1e-6} { lappend found $i }
+    }
+    if {[llength $found] == 0} { error "no settled point at phase $phase, code $code, $pin V" }
+    if {[llength $found] > 1} { error "[llength $found] settled points at phase $phase, code $code, $pin V" }
+    return [lindex $found 0]
+}
+
+proc dacdc::boundary_codes {} {
+    set codes {}
+    for {set k 1} {$k < 32} {incr k} { lappend codes [expr {32 * $k - 1}] [expr {32 * $k}] }
+    return $codes
+}
+
+# Current by code at one pin voltage, for codes 0, 1023 and the coarse boundaries
+proc dacdc::table {points phase pin} {
+    set table [dict create]
+    foreach code [concat 0 1023 [boundary_codes]] {
+        dict set table $code [current $points $phase $code $pin]
     }
     return $table
 }
 
-proc dacdc::need {table codes} {
-    foreach code $codes {
-        if {![dict exists $table $code]} { error "code $code missing from the sweep" }
-    }
+proc dacdc::lsb {table} {
+    set lsb [expr {([dict get $table 1023] - [dict get $table 0]) / 1023.0}]
+    if {$lsb <= 0} { error "full scale not above zero scale" }
+    return $lsb
 }
 
 # Worst |DNL| over the 31 coarse steps, against the endpoint LSB
 proc dacdc::dnl_max {table} {
-    set codes {0 1023}
-    for {set k 1} {$k < 32} {incr k} { lappend codes [expr {32 * $k - 1}] [expr {32 * $k}] }
-    need $table $codes
-    set lsb [expr {([dict get $table 1023] - [dict get $table 0]) / 1023.0}]
-    if {$lsb <= 0} { error "full scale not above zero scale" }
+    set lsb [lsb $table]
     set worst 0.0
     for {set k 1} {$k < 32} {incr k} {
         set step [expr {[dict get $table [expr {32 * $k}]] - [dict get $table [expr {32 * $k - 1}]]}]
@@ -66,14 +102,10 @@ proc dacdc::dnl_max {table} {
 
 # Worst |INL| at the coarse boundaries, endpoint line
 proc dacdc::inl_max {table} {
-    set codes {0 1023}
-    for {set k 1} {$k < 32} {incr k} { lappend codes [expr {32 * $k - 1}] [expr {32 * $k}] }
-    need $table $codes
+    set lsb [lsb $table]
     set zero [dict get $table 0]
-    set lsb [expr {([dict get $table 1023] - $zero) / 1023.0}]
-    if {$lsb <= 0} { error "full scale not above zero scale" }
     set worst 0.0
-    foreach code [lrange $codes 2 end] {
+    foreach code [boundary_codes] {
         set inl [expr {abs(([dict get $table $code] - $zero) / $lsb - $code)}]
         if {$inl > $worst} { set worst $inl }
     }
@@ -86,44 +118,68 @@ proc dacdc::fs_err_pct {current} {
     return [expr {($current / (1023 * $lsb_nominal) - 1.0) * 100.0}]
 }
 
-proc dacdc::report {bench path} {
-    switch -- $bench {
-        dnl {
-            set table [currents [read_rows $path 2]]
-            puts [format "dnl_abs_max_lsb = %.5g" [dnl_max $table]]
+# The signed value of larger magnitude
+proc dacdc::worst_signed {values} {
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
+# Settled points of a sweep at one code and phase, as {pin current}, which must reach both pin voltages
+proc dacdc::sweep {points phase code} {
+    variable pins
+    set sweep {}
+    foreach point $points {
+        lassign $point p c v i
+        if {$p == $phase && $c == $code} { lappend sweep [list $v $i] }
+    }
+    foreach pin $pins {
+        set reached 0
+        foreach pair $sweep {
+            if {abs([lindex $pair 0] - $pin) < 1e-6} { set reached 1 }
         }
-        cal {
-            # the first row is the untrimmed point (TRIM at reset), the rest follow the search
-            set rows [read_rows $path 2]
-            set first [lindex $rows 0]
-            if {int(round([lindex $first 0])) != 1023} { error "first row is not the untrimmed code 1023" }
-            set untrimmed [expr {-[lindex $first end]}]
-            set table [currents [lrange $rows 1 end]]
-            set fs [fs_err_pct [dict get $table 1023]]
-            puts [format "inl_abs_max_lsb = %.5g" [inl_max $table]]
-            puts [format "fs_err_pct = %.5g" $fs]
-            puts [format "fs_err_abs_pct = %.5g" [expr {abs($fs)}]]
-            puts [format "fs_err_untrimmed_pct = %.5g" [fs_err_pct $untrimmed]]
+        if {!$reached} { error "the sweep at code $code has no point at $pin V" }
+    }
+    return $sweep
+}
+
+proc dacdc::report {bench path} {
+    variable vectors
+    variable pins
+    variable lsb_nominal
+    set points [settled [read_rows $path $vectors]]
+    switch -- $bench {
+        dc {
+            set untrimmed {}
+            set dnl {}
+            set inl {}
+            set fs {}
+            foreach pin $pins {
+                lappend untrimmed [fs_err_pct [current $points 1 1023 $pin]]
+                set table [table $points 3 $pin]
+                lappend dnl [dnl_max $table]
+                lappend inl [inl_max $table]
+                lappend fs [fs_err_pct [dict get $table 1023]]
+            }
+            set fs_worst [worst_signed $fs]
+            puts [format "dnl_abs_max_lsb = %.5g" [tcl::mathfunc::max {*}$dnl]]
+            puts [format "inl_abs_max_lsb = %.5g" [tcl::mathfunc::max {*}$inl]]
+            puts [format "fs_err_pct = %.5g" $fs_worst]
+            puts [format "fs_err_abs_pct = %.5g" [expr {abs($fs_worst)}]]
+            puts [format "fs_err_untrimmed_pct = %.5g" [worst_signed $untrimmed]]
         }
         fsvout {
-            # rows of pin voltage and current at code 1023
-            set rows [read_rows $path 2]
-            if {[llength $rows] < 2} { error "fsvout needs a sweep" }
-            set low Inf
-            set high -Inf
-            foreach row $rows {
-                set current [expr {-[lindex $row end]}]
-                if {$current < $low} { set low $current }
-                if {$current > $high} { set high $current }
-            }
-            variable lsb_nominal
-            puts [format "fs_shift_lsb = %.5g" [expr {($high - $low) / $lsb_nominal}]]
+            set currents {}
+            foreach pair [sweep $points 3 1023] { lappend currents [lindex $pair 1] }
+            set shift [expr {[tcl::mathfunc::max {*}$currents] - [tcl::mathfunc::min {*}$currents]}]
+            puts [format "fs_shift_lsb = %.5g" [expr {$shift / $lsb_nominal}]]
         }
         leak {
-            set rows [read_rows $path 2]
             set worst 0.0
-            foreach row $rows {
-                set current [expr {abs([lindex $row end])}]
+            foreach pair [sweep $points 3 0] {
+                set current [expr {abs([lindex $pair 1])}]
                 if {$current > $worst} { set worst $current }
             }
             puts [format "i_zero_abs_na = %.5g" [expr {$worst * 1e9}]]
@@ -134,7 +190,7 @@ proc dacdc::report {bench path} {
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: dac_dc.tcl dnl|cal|fsvout|leak FILE"
+        puts stderr "usage: dac_dc.tcl dc|fsvout|leak FILE"
         exit 2
     }
     lassign $argv bench path
