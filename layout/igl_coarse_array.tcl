@@ -320,13 +320,21 @@ proc ref_cell {name mirrored} {
     close_cell $name
 }
 
-# dummy stack with every terminal on VSS
+# Dummy with every terminal on VSS: the unit's outline and gate plate over one diffusion, so each site is one
+# device in the extracted netlist rather than twelve, which the DC benches would evaluate at every iteration
 proc dummy_cell {name mirrored} {
+    global mu_x0 mu_x1 mu_y0 mu_top source_x drain_x
     new_cell $name $mirrored
     substrate_rail
-    set top [finger_stack [fingers $::unit_fingers] bar]
-    R metal1 [expr {$::drain_x - 0.08}] 0.08 [expr {$::drain_x + 0.08}] [expr {$top - 0.02}]
-    R metal1 [expr {$::source_x - 0.11}] 0.64 [expr {$::drain_x + 0.08}] 0.86
+    R hvndiff $mu_x0 $mu_y0 $mu_x1 $mu_top
+    dcol hvndc $source_x [expr {$mu_y0 + 0.07}] [expr {$mu_top - 0.07}]
+    dcol hvndc $drain_x [expr {$mu_y0 + 0.07}] [expr {$mu_top - 0.07}]
+    R poly [expr {$mu_x0 + 0.34}] 0.6 [expr {$mu_x1 - 0.34}] [expr {$mu_top + 0.18}]
+    R polycont [expr {$mu_x0 + 0.49}] 0.67 [expr {$mu_x1 - 0.49}] 0.83
+    R metal1 [expr {$mu_x0 + 0.44}] 0.64 [expr {$mu_x1 - 0.44}] 0.86
+    R metal1 [expr {$source_x - 0.11}] 0.08 [expr {$source_x + 0.11}] [expr {$mu_top - 0.02}]
+    R metal1 [expr {$drain_x - 0.08}] 0.08 [expr {$drain_x + 0.08}] [expr {$mu_top - 0.02}]
+    R metal1 [expr {$source_x - 0.11}] 0.64 [expr {$drain_x + 0.08}] 0.86
     close_cell $name
 }
 
