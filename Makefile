@@ -47,7 +47,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 all: layout
-layout: build/layout/igl_coarse_array.gds build/layout/igl_coarse_array.spice build/layout/igl_coarse_array_straps.spice
+layout: build/layout/igl_coarse_array.gds build/layout/igl_coarse_array.spice build/layout/igl_coarse_array_straps.spice \
+  build/layout/igl_coarse_array.pex.spice
 
 build/layout/igl_coarse_array.gds build/layout/igl_coarse_array_straps.txt &: layout/igl_coarse_array.tcl
 	@mkdir -p build/layout
@@ -57,6 +58,12 @@ build/layout/igl_coarse_array.gds build/layout/igl_coarse_array_straps.txt &: la
 build/layout/igl_coarse_array.spice: build/sch/igl_coarse_cell.spice spice/igl_coarse_array.spice
 	@mkdir -p build/layout
 	cat $^ > $@
+
+# the simulated view: Magic's capacitance extraction with parallel fingers merged and the dummies dropped
+build/layout/igl_coarse_array.pex.spice: layout/extract.tcl layout/pex_netlist.tcl build/layout/igl_coarse_array.gds \
+  build/layout/igl_coarse_array.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null > build/layout/pex.log
+	tclsh layout/pex_netlist.tcl build/layout/pex/merged.spice build/layout/igl_coarse_array.spice igl_coarse_array $@
 
 build/layout/igl_coarse_array_straps.spice: layout/strap_netlist.tcl spice/igl_coarse_array.spice build/layout/igl_coarse_array_straps.txt
 	tclsh layout/strap_netlist.tcl spice/igl_coarse_array.spice build/layout/igl_coarse_array_straps.txt $@
