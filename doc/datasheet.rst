@@ -116,10 +116,13 @@ Start-up sequence
 -----------------
 
 After the synchronised rise of RST_N the logic forces code 1023, joins NOUT to the dummy node, connects the DAC
-to the summing mirror and enables the comparator. The SAR waits 20 cycles and then decides the six trim bits from
-the MSB down, 8 cycles a bit. The release then takes one clock edge a step: the comparator is disabled, the code
-goes to 0, the mirror is disconnected, REL closes the output switch, and HOLD opens together with OA3 starting.
-Two cycles later the user's code is applied and DONE rises, about 79 cycles after RST_N rises (limit 100).
+to the summing mirror and enables the comparator. The SAR waits 12 cycles and then decides the six trim bits from
+the MSB down, 10 cycles a bit, because the array's gate node takes up to 2.7 us to settle after a trim step. The
+release then takes one clock edge a step: the comparator is disabled, the code goes to 0, the mirror is
+disconnected, HOLD opens together with OA3 starting, and REL closes the output switch. Between the mirror opening
+and REL, NOUT droops toward VSS, so at REL the pin only charges it (about 0.36 pC at typical) and never sinks
+unit 0's current through the dummy node. Three cycles later, once OA3 has lifted the dummy node to the pin's
+voltage, the user's code is applied and DONE rises, 84 cycles after RST_N rises in the whole bench (limit 100).
 
 Code changes
 ------------
@@ -132,17 +135,23 @@ select a lower cell for one clock.
 Switching transients
 --------------------
 
-The pin shows narrow current spikes when the output switch closes at release (about 460 uA peak at typical,
-0.014 pC of charge sourced from the pin) and at code changes (up to about 100 uA peak). The whole bench prints the
-peak sourced current and the sourced charge at release and after a second reset.
+The pin shows narrow current spikes when the output switch closes at release and at code changes (141 uA peak
+sourced at typical into 20 kOhm and 5 pF, 0.013 pC of sourced charge at release and 0.036 pC after a second
+reset). With the pin held near 0.9 V through 1 kOhm the peak reaches 1.4 mA at the fast corner, for 0.27 pC.
+The whole bench prints the peak sourced current and the sourced charge at release and after a second reset.
 
-The trim found at the slow corner with IBIAS 20 % low was 2 of 63, so little range is left at that end.
+The trim that calibration finds is 7 of 63 at the slow corner (IBIAS 20 % low), 31 at typical and 55 at fast
+(IBIAS 20 % high), nominal parts of the dc bench.
 
 Limits of the figures
 ---------------------
 
 The kit's hv NMOS models have GIDL switched off (swgidl = 0), so the leakage figures do not contain GIDL of the
 NMOS switches. Noise is not characterised.
+
+With VDDD absent and VDDA up, every level shifter holds its output low, the pin stays isolated and the IP draws
+30 to 46 uA from VDDA (vddd_off bench). A shifter whose input was high when VDDD is lost keeps its state, so the
+pin is only guaranteed isolated without VDDD at power-up, not when VDDD fails in operation.
 
 Results
 -------

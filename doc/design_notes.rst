@@ -33,12 +33,9 @@ Every control line is computed from indices divided by the source-stepping facto
 The DC benches drive igl_dac (igl_analog without its shifters) through VDDA-level lines that stand for the
 shifters' outputs. The shifters run in the whole bench at every corner and in blk_ls.
 
-The DC benches still do not meet their run budget. After a good cold start, a sweep step that switches several
-lines at once (several trim bits, or a coarse step with 31 fine lines) still fails Newton and falls back to gmin
-stepping, at about 40 to 90 s a step. A Gray-order trim sweep, which switches one segment a step, did not avoid
-it, and neither did 500 iterations a point. A leak run at fast did not finish in 20 minutes. The DC rows have no
-figure yet and are listed. A transient operating point (``optran``) was also tried: 3 us runs left NF far
-from VREF, and longer ones did not finish in 8 minutes.
+The DC benches still did not meet their run budget after these fixes: a sweep step that switched several lines
+at once fell back to gmin stepping at 40 to 90 s a step. They were rebuilt as transients (see "DC benches as
+transients" below).
 
 Transient step limit in the whole bench
 ---------------------------------------
@@ -91,3 +88,179 @@ Downward steps during make-before-break
 Keeping the old FINE during the overlap clock drops a downward step across a coarse boundary by up to 31 LSB
 for one clock (256 to 255 showed 224). On a step down FINE now takes its new value on the overlap edge, and on
 a step up it keeps the old value until the old select line falls.
+
+Narrow trim fingers
+-------------------
+The first array built its trim segments from 0.476u/14u fingers, one width unit each at the cell's length. Narrow
+devices carry less current per micron, so the segments of 1 to 32 fingers did not scale with their width, and the
+31 to 32 trim step came out at 2.1 % of full scale against 0.63 % for an ordinary step. A 0.714u/21u finger next
+to a 9u/21u unit still carried only 0.81 of a width unit (hand run, tt, 27 C).
+
+The first fix kept the unit at 9u/21u and drew each trim finger at 1.1u/28u, which carries one width unit within
+3 % at every corner. The review of that change then showed that the two geometries track differently over
+temperature: at a fixed TRIM and an ideal 16 uA reference current the full scale fell by 0.8 % (TRIM 33) to 1.3 %
+(TRIM 58) from 0 to 85 C at tt, ss and ff. A part calibrated cold would drift by that much when hot, and no row
+sees it because every corner calibrates and measures at one temperature.
+
+Fix: every matched device is built from one finger, 0.86u/24u. The unit is a 12-finger device, each reference
+quarter 22 fingers and each trim finger a single one, so every ratio holds over temperature. The same hand run
+gives a drift of +0.06 % to +0.09 % from 0 to 85 C. The finger's mismatch is about 1 %, and ten seeds each at
+slow and fast put every trim step between 0.86 and 1.18 nominal steps (hand run on the schematic, bias cell and
+array with NC and NF held at VREF).
+
+VG settling and the SAR's bit period
+------------------------------------
+The larger units put about 11,000 um2 of gate on VG. After a 16-finger trim step the array current settles to
+0.05 % in 2.0 us at typical, slow and fast and in 2.7 us at ff, 85 C with IBIAS at 0.8 (hand runs, transient
+of the bias cell and array with NC and NF held at VREF). With 8 cycles a bit the synchroniser samples CMP 5 us
+after the trial bit is set, which left the comparator about 2.3 us for a 0.05 % residual.
+
+Fix: the SAR gives each bit 10 cycles, and the settle time at code 1023 after reset is cut from 20 to 12
+cycles, because VG has been settled since power-up and the first bit's own 10 cycles add to it. The logic bench
+gives DONE 85 cycles after RST_N rises.
+
+SAR phase counter
+-----------------
+Widening the phase counter from 3 to 4 bits for the 10-cycle bit left it counting to 15 and wrapping, where the
+3-bit counter had wrapped at its last phase by itself. Each bit took 16 cycles and DONE came after 115 cycles.
+The logic bench failed every calibration on its 100-cycle limit. The counter is now cleared at the bit's last
+phase.
+
+Pin current at release
+----------------------
+With REL rising one clock before HOLD fell, NOUT and NDUM were still joined when the pin was connected, so at
+code 0 the pin sank unit 0's whole current (1.6 uA, 32 LSB) through S_HOLD for a clock (whole bench at typical,
+87 to 88 us).
+
+Fix: HOLD falls and OA3_EN rises one clock before REL. Between CAL_EN falling and REL, NOUT and NDUM droop
+toward VSS because unit 0's current still flows into them, so OA3 starts with its input below its range. The
+OA3 bench's start-up case (input at 0 V, 1.6 uA and 0.5 pF on the output, then a step to 0.9 or 2.6 V) shows it
+following within 10 mV after 1.5 us at typical, 2.4 us at slow and 1.1 us at fast. The logic therefore waits
+three clocks after REL before it applies the user's code and raises DONE.
+
+DC benches as transients
+------------------------
+A DC sweep step that moves a coarse cell or turns a trim segment off fails Newton, and a restart from zero costs
+thousands of iterations. The DC benches (dc, fsvout and leak) are therefore two transients each, written by one
+generator (benches/dc_fixture.tcl). The first runs the trim search: the IP enters calibration in a fixed order,
+and for each bit the trial is set, the array and comparator settle for 10 us and a bench sample-and-hold keeps
+CMP. The second measures the codes or pin voltages at the TRIM found, with every control change cut into
+breakpoint segments and each point taken at the end of a 40 us dwell. Both start from an operating point found
+through a table of nodesets, one table per corner.
+
+What failed on the way, each measured:
+
+- A failed transient step is fatal, because ngspice retries from the failed iterate.
+- Start-up from 0 V died every time (at VDDA near 0.5 V as the cell chain resolved, or in OA1 and OA2 start-up),
+  also with ``.ic`` on the cell logic, which cannot set PSP's internal nodes.
+- A cold operating point took about 60 s and 6,589 iterations at typical and did not converge in 15 minutes at
+  slow. A nodeset on all 449 nodes converges in 15 to 43 iterations, but a typical table falls back to gmin
+  stepping at slow, hence one table per corner.
+- Opening REL first drained NOUT with full scale and the run died. Closing CAL_EN with the pin at 0.9 V let the
+  summing diode source into the pin. Entering calibration with the pin at 2.6 V works.
+- CMP_EN also powers the IREF cascode, so gating it per decision swung NSUM between 2.96 V and 0.27 V and the run
+  died.
+- In the search, trtol 1000, 20 and 50 died, and so did trtol 7 alone once at fast and in one typical seed. A
+  50 ns step cap with trtol 7 passed every run.
+- A coarse step in 5 breakpoint segments died in a typical seed near code 448; 10 segments passed. Pin ramps of
+  1 us in 10 segments and of 4 us in 2 died as OA3 slewed; 4 us in 5 passed.
+- KLU made both transients crawl in sub-picosecond steps. reltol 1e-3 and a 30 us dwell saved under 5 %.
+- A leak run that read code 0 one dwell after the step from 1023 was 2.2 nA off, because the pin current settles
+  at about 20 us a decade after 31 cells turn off at once. That dwell is now eight times as long.
+
+The points were checked against converged operating points: the transient was stopped at the end of a dwell,
+its node voltages written with ``wrnodev``, and an operating point solved from them. At typical the two agree
+within 2.2 pA after a coarse step, a fine jump, a pin ramp and the trim change (0.65 pA on the extracted array).
+
+The extracted array's cost
+--------------------------
+Once the array was drawn, a dc run on signoff's extraction took 694 s against about 220 s on the schematic. The
+cost is device evaluation, at about 9 us a device and iteration: Magic's flat netlist has 1,947 devices, because
+each of the 58 dummy sites extracted as 12 devices and each unit as 12 fingers. Its 4,335 capacitors are not the
+cost: without them a 20 us stretch took 19 ms an iteration against 20 ms.
+
+Each dummy site is now drawn as one device (one diffusion under the gate plate), which brought a run to 386 s
+with unchanged figures. The benches now simulate our own extraction (layout/extract.tcl and
+layout/pex_netlist.tcl): Magic merges parallel fingers of one size into one multiplied device, as the schematic
+has them, the shorted dummies are dropped, and the cells' inner nets get their schematic names so that the
+benches' nodesets reach them. Without those names the starting operating point fell back to gmin stepping and
+the slow run did not finish its search in ten minutes. With them a dc run takes about 283 s (755 devices).
+
+The kit's ``klu`` option was tried on the extracted array: the operating point was quicker, but both transients
+crawled at 0.2 ps a step.
+
+Level shifter with VDDD absent
+------------------------------
+Without VDDD, the input inverter gives 0 V to both pull-downs, so M4 and M6 are both off and Y floats (0.97 V at
+typical, 0.81 V at slow, 1.12 V at fast). The OUTB inverter then drew 58.3, 12.1 and 118 uA a shifter.
+
+Fix: a 0.3u/1u NMOS keeper pulls Y to VSS while X is high. A shifter now draws 1.8 pA, 0.04 pA and 0.27 nA
+without VDDD. The keeper's size sets a window: at typical, VDDD 1.08 V against VDDA 3.6 V, the delays IN to OUT
+(rise and fall) and IN to OUTB (rise and fall) were, in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - keeper
+     - OUT rise
+     - OUT fall
+     - OUTB rise
+     - OUTB fall
+   * - none
+     - 2.09
+     - 5.37
+     - 2.11
+     - 5.94
+   * - 0.3u/0.45u
+     - 2.09
+     - 5.43
+     - 2.11
+     - 5.80
+   * - 0.3u/1u
+     - 2.12
+     - 5.47
+     - 2.11
+     - 5.88
+   * - 0.3u/2u
+     - 2.16
+     - 5.55
+     - 2.11
+     - 6.02
+   * - 0.3u/4u
+     - 2.25
+     - 5.69
+     - 2.11
+     - 6.25
+
+A shifter that loses VDDD while its input is high keeps its state (X is held near 0 V by leakage), so REL stays
+closed if VDDD fails during operation. Only the power-up case is covered.
+
+Whole bench time
+----------------
+Most of the whole bench's timepoints (12,414 of 15,330) lie within 60 ns after a clock edge, because each corner
+of the clock source cuts the time step and it then has to grow again. A quiet cycle costs 51 to 53 points. Tried,
+each against the sign-off deck:
+
+- A clock from an XSPICE ring with nothing to shorten the step died at the first output change (7 us). With a
+  step-shortening pulse before each edge it died at 59 us, with KLU and with the sparse solver.
+- 1 ns clock edges took 3,203 points to 40 us against 3,038.
+- A sawtooth clock (5 ns rise, no corner on the fall) with KLU took 12,136 points and 603 s with every figure
+  unchanged, but died at slow at 172 us and 132 us. With the sparse solver it died at typical at 203 us. With
+  itl4 = 50 and a 100 ns maximum step it passed typical and slow and died at fast at 16 us.
+- ``set xtrtol`` did not help: ngspice lowers trtol to 1 whenever XSPICE devices are present, and overriding that
+  died at 0.3 us.
+
+The deck is therefore unchanged: a 50 % clock, the sparse solver and a 200 ns maximum step. It takes about
+15 minutes a corner.
+
+Layout rules met in the array
+-----------------------------
+- The kit's deck flagged TGO.e and TGO.f where the logic's n-diffusion overhung the gap between neighbouring
+  mirror devices. A p-tap strip between sites fixed it and adds substrate ties.
+- Magic, writing the layout hierarchically, reports parent and child disagreeing on the thick-oxide layer, so the
+  GDS is written flat.
+- Metal1 wider than 0.3 um needs 0.22 um spacing, via1 needs metal1 at least 0.21 um wide, and metal2 and metal3
+  need 0.144 um2 of area, so the pin stacks use flat 0.58 by 0.25 um pads.
+- On the extracted array a plain DC sweep of TRIM failed at 7 to 8 (gmin, source and transient fallbacks all
+  failed). ``rshunt = 1e10`` let it converge with no fallback, and a cold start that needed the fallbacks could
+  land about 1 % off, so trim_array solves TRIM 0 twice and keeps the second point.

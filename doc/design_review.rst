@@ -24,8 +24,10 @@ Plan review
      - serious
      - Every DC bench runs the SAR's search on the comparator's transistors first and prints the TRIM it used. Only
        fs_error_untrimmed uses the reset code.
-     - dnl, cal, fsvout and leak print ``trim``. The paired run (dnl at slow, 0.9 V, seed 0, at TRIM 32 and at the
-       searched TRIM) is pending.
+     - dc, fsvout and leak print ``trim``. The paired run, dc at slow with the searched TRIM and with
+       ``--at trim_fixed=32``: nominal, DNL 0.041 and 0.047 LSB, full-scale error -0.52 % and -21.3 % (TRIM 7);
+       mismatch sample 1 of seed 0, DNL 0.031 and 0.033 LSB, INL 0.38 and 0.40 LSB (extracted array, before
+       the merged extraction).
    * - S2
      - The summing node slewed rail to rail between decisions, so a residual under about 1.1 % was not decided
        before the synchroniser sampled it.
@@ -38,46 +40,49 @@ Plan review
      - The largest trim step was not budgeted and could reach 1.7 % full-scale error.
      - serious
      - Iref_int 16 uA, d = 0.65 %, every trim step within 0.7 to 1.3 nominal steps at 3 sigma.
-     - Trim-step bench (TRIM 0 to 63 at slow and fast over 20 seeds) pending. The trim width unit is 0.476 um at
-       L = 14 um, so its sigma is about 1.6 % against the plan's 1 %.
+     - trim_array (TRIM 0 to 63 on the extracted array, slow and fast, 20 seeds each): largest step 1.145 and
+       smallest 0.824 nominal steps. Every trim finger is 0.86u/24u, about 1 % sigma (see R4).
    * - S4
      - INL budget compared a mid-scale sigma with a worst-of-31-boundaries, worst-of-20-seeds limit.
      - serious
-     - Unit sigma at most 0.5 % (unit 6u/14u, 84 um2, about 0.46 %).
-     - cal at three corners over 20 seeds (inl_coarse) and the model bench over 20 seeds; the model bench is pending.
+     - Unit sigma at most 0.5 %: 12 fingers of 0.86u/24u, 248 um2, about 0.3 %.
+     - dc at three corners over 20 seeds (inl_coarse). The model bench over 20 seeds is pending.
    * - S5
      - A capacitance-only extraction adds nothing to DC rows, while strap resistance can move a coarse step by
        0.1 to 0.3 LSB.
      - serious
      - Wide symmetric straps and a bench that adds the layout script's strap resistances.
-     - Pending with the drawn array.
+     - The layout script reports each strap's resistance (up to 5.6 ohm from a port to a unit) and a bench netlist
+       of the array adds them. The dc run with it at typical is pending.
    * - S6
      - One HOLD line switched S_CAL, S_HOLD, S_REL and OA3 together, so the summing diode could join the pin.
      - serious
      - Separate registered CAL_EN, REL, HOLD and OA3_EN, each with its own shifter, released one edge a step at
        code 0. S_CAL became an NMOS (see the block findings).
-     - whole prints the peak sourced pin current and the sourced charge at release and after a second reset:
-       0.012 to 0.016 pC and 0.011 to 0.058 pC over the three corners, with spikes up to 242 uA peak. The run with
-       the pin held near 0.9 V through 1 kOhm is pending.
+     - whole prints the peak sourced pin current and the sourced charge at release and after a second reset: 0.012
+       to 0.015 pC and 0.011 to 0.056 pC over the three corners, with spikes up to 242 uA. ``make whole-pin-held``
+       (pin near 0.9 V through 1 kOhm) at slow and fast: 385 and 1420 uA peak, 0.097 and 0.27 pC at release,
+       0.040 and 0.081 pC at a second reset, far below the 1 to 15 pC of the failing case. That run used an
+       earlier whole deck and is repeated on the final one before the figures are final.
    * - S7
      - With VDDA up and VDDD absent the shifters settled at random, so REL could close.
      - serious
      - Every igl_ls powers up low without VDDD (capacitive bias of its latch), REL is active high, and a trim ending
        at 0 or 63 sets CAL_SAT.
-     - blk_ls power-up test (10 and 100 us VDDA ramps with VDDD at 0, three corners), whole prints the pin current
-       before release (peaks of 0.44 to 0.87 uA, switching transients of the calibration), and the logic bench
-       has stuck comparators. The whole run with VDDA 50 us before VDDD (vddd_delay=50u) is pending.
+     - blk_ls power-up test (10 and 100 us VDDA ramps with VDDD at 0, three corners), vddd_off, and the logic
+       bench's stuck comparators. ``make whole-late-vddd`` (VDDA 50 us before VDDD, typical): 38.0 uA from VDDA
+       before VDDD rises, the pin's largest 1 us average before release 2.5 nA, calibration unchanged.
    * - S8
      - CI time of the DC and whole benches.
      - serious
-     - Codes stepped inside one DC sweep, budgets of 15 s (dnl, cal), 60 s (model) and 15 minutes (whole).
-     - CI prints each bench's longest run. The DC sweeps fall back to gmin stepping at most steps and miss their
-       budget by far, which is listed.
+     - The DC rows come from one dc bench, 60 runs instead of 180, each a pair of transients (R1). Budgets:
+       240 s a dc run, 60 s the model, 15 minutes whole.
+     - ``.ci/run`` prints each bench's longest and summed run time and the CPU time of ``make check``.
    * - M1
      - 95 fixed width units could not reach the fast corner's trim.
      - minor
-     - 96 fixed units in quarters of 24, nominal 126 at TRIM 30.
-     - cal at fast and slow over 20 seeds prints TRIM.
+     - 88 fixed fingers in quarters of 22, nominal 120 at TRIM 32 (R5).
+     - dc at fast and slow over 20 seeds prints TRIM.
    * - M2
      - MC1, OA1 and the mirror see up to 64 uA at the SAR's first trials at fast.
      - minor
@@ -93,17 +98,18 @@ Plan review
      - minor
      - VREF from unit replicas on VG: a one-ninth-size diode and a follower at unit density give VREF of about
        2 Vov (0.43 to 0.50 V over the corners, at least 0.12 V above the unit's 99 % knee).
-     - Block run of the VREF generator at five corners; dnl printing a unit's margin is pending.
+     - Block run of the VREF generator at five corners. A dc figure of a unit's Vds minus its Vdsat is not built,
+       which is listed.
    * - M5
      - The mirror written as (1+d):1 moved the trip the wrong way.
      - minor
      - The output device is 1 + d times the diode, and the SAR keeps a bit while CMP is high.
-     - comp bench prints the trip error against IREF/(1+d); cal over 20 seeds.
+     - comp bench prints the trip error against IREF/(1+d); dc over 20 seeds.
    * - M6
      - A forced pin with the load connected reads the load current.
      - minor
      - Forced-pin benches read a 0 V probe in series with IOUT and have no load.
-     - dnl, fsvout, leak.
+     - dc, fsvout, leak.
    * - M7
      - At 511 to 512 no cell may be selected for a moment, which is a full-scale glitch.
      - minor
@@ -113,8 +119,8 @@ Plan review
    * - M8
      - TRIM 32 was not the nominal reference width.
      - minor
-     - Nominal at TRIM 30 with 96 fixed units; the untrimmed figure is stated at TRIM 32.
-     - cal prints fs_err_untrimmed_pct at TRIM 32.
+     - Nominal at TRIM 32 with 88 fixed fingers, which is the reset code.
+     - dc prints fs_err_untrimmed_pct at TRIM 32.
    * - M9
      - An instantaneous supply current would catch shifter spikes.
      - minor
@@ -143,7 +149,7 @@ Second reading of the plan
      - severity
      - fix
      - test or run
-   * - R1
+   * - P1
      - From code 255 to 256 (C from 7 to 8) row-major numbering with a one-clock overlap selects cells 0, 7, 8
        and 15, so cell 0 feeds NF and the output falls from 12.75 uA to about 1.55 uA for a clock.
      - serious
@@ -152,7 +158,7 @@ Second reading of the plan
        so the output keeps the old code for that clock.
      - The logic bench checks the overlap on 31 to 32, 255 to 256, 511 to 512 and 0 to 1023; whole walks 31 to 32
        and 511 to 512 on transistors. Jumps across several rows can still select a lower cell for one clock.
-   * - R2
+   * - P2
      - A clocked reset cannot isolate the pin at power-up without a clock, and an asynchronous one cannot undo
        the release in order.
      - serious
@@ -199,7 +205,7 @@ Findings while building the blocks
        leaving the full scale between about -0.65 % and +0.1 %.
      - minor
      - None: d centres the one-sided result on the largest step, as planned.
-     - Logic bench prints the nearest trim beside the found one; cal over 20 seeds.
+     - Logic bench prints the nearest trim beside the found one; dc over 20 seeds.
    * - B6
      - At C = 0 NC is held only by leakage, so its operating point is undefined and the DC solution fails.
      - serious
@@ -209,4 +215,161 @@ Findings while building the blocks
      - DC benches with the 54 latching shifters do not converge from a cold start.
      - minor
      - DC benches drive igl_dac through VDDA-level lines. The shifters run in the whole bench and in blk_ls.
-     - The DC benches still miss their run budget; the rows are listed.
+     - dc, fsvout and leak converge (R1).
+
+Review of the first landing
+---------------------------
+
+The first landed circuit was read as netlists and waveforms and measured with the project's decks at the corners
+named. Each row gives the failing case as measured, the fix, and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Every DC sweep step that changes a coarse cell or turns a trim segment off failed Newton and restarted from
+       zero, so the DC benches gave no figure (one operating point took 52 s, a dnl run 976 s).
+     - serious
+     - dc, fsvout and leak are two transients each from a tabled operating point: the trim search with the SAR's
+       decisions taken from the comparator, then the measured codes or pin voltages with every control change cut
+       into breakpoint segments and each point read at the end of a 40 us dwell (see the design notes). One dc
+       run replaces dnl and cal.
+     - dc at three corners over 20 seeds, fsvout at slow (0 and 85 C), leak at fast, all in ``signoff run``,
+       each printing its TRIM. Points checked against converged DC operating points agree within 2.2 pA.
+   * - R2
+     - whole took 782 s alone and 23 minutes a corner under CI's load, and the capped DC benches burnt CPU on
+       rows that could not pass.
+     - serious
+     - The DC benches finish (R1). The array is simulated from our own extraction with merged fingers (755
+       devices, where Magic's flat netlist has 1,947), which took a dc run from 694 s to 283 s. Faster whole
+       decks were tried and each died at one corner (see the design notes).
+     - ``.ci/run`` prints each bench's longest run, the sum of all runs and the CPU time of ``make check``. The
+       whole bench still takes about 15 minutes a corner, which is listed.
+   * - R3
+     - A shifter with VDDA up and VDDD absent left Y floating near 0.97 V, so its OUTB inverter drew 58.8 uA and
+       the 54 shifters 3.2 mA.
+     - serious
+     - A 0.3u/1u NMOS keeper holds Y low while X is high. Each node is defined without VDDD and the output stays
+       low.
+     - blk_ls prints a shifter's VDDA current without VDDD (1.8 pA, 0.04 pA and 0.27 nA at typical, slow and fast).
+       vddd_off prints the IP's VDDA current without VDDD against the project's row vdda_without_vddd (at most
+       80 uA): 38.0, 30.5 and 45.5 uA. S7 repeats it in the whole bench.
+   * - R4
+     - Trim segments of narrow fingers did not scale with width: the 31 to 32 step was 2.1 % of full scale against
+       0.63 % for an ordinary step.
+     - serious
+     - Every matched device (unit, reference and trim) is built from one 0.86u/24u finger.
+     - trim_array on the extracted array, slow and fast, 20 seeds each (the array's rows trim_step_max at most 1.3
+       and trim_step_min at least 0.7): 1.007 to 1.145 and 0.824 to 0.987.
+   * - R5
+     - The trim codes that calibration needs spanned 56 of 64, and one slow seed in 20 saturated at 0.
+     - serious
+     - 88 fixed fingers, so the nominal reference (120 fingers) falls at TRIM 32, and a bias chain with a sigma
+       of about 0.4 % on Iref_int.
+     - dc prints TRIM at three corners over 20 seeds. Nominal: 7 at slow, 31 at typical, 55 at fast. The
+       crossings add IBIAS at 0.8 on the fast process and 1.2 on the slow one.
+   * - R6
+     - The unit's sigma of 0.50 to 0.56 % left the INL row little margin (1.75 LSB at the 95th percentile).
+     - serious
+     - The unit has 248 um2 (12 fingers), for a sigma of about 0.3 %.
+     - dc over 20 seeds at three corners (inl_coarse).
+   * - R7
+     - At release the pin sank unit 0's whole current (1.6 uA, 32 LSB) for a clock, between REL rising and HOLD
+       falling.
+     - serious
+     - HOLD falls with OA3_EN one clock before REL rises, and the logic waits three clocks after REL before the
+       user's code and DONE.
+     - whole prints i_pin_release_na, the pin current from 0.5 us after REL to DONE: -0.75, -0.64 and -0.33 nA at
+       typical, slow and fast (363 nA before). The logic bench fails if REL is high while HOLD is high.
+
+Review of the changed plan
+--------------------------
+
+The changes above (release order, reference and trim from one finger, larger units, bias chain, shifter keeper
+and the two new benches) were read by a reviewer who had only the specification and the changed plan. The
+reviewer worked cases with small decks of bare kit devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Between CAL_EN falling and REL rising, NOUT and NDUM carry unit 0's current with no DC path, droop toward
+       VSS, and OA3 starts with its input below its range. With 0.6 uA to spare it needs 2 to 4 us to lift NDUM,
+       so the first user code could be starved of its fine units.
+     - serious
+     - The order is kept, so the pin only ever sinks at release. The logic waits three clocks after REL before
+       it applies the user's code.
+     - stab_oa3's start-up case (input at 0 V, then 0.9 or 2.6 V, 1.6 uA and 0.5 pF on NDUM): 1.5, 2.4 and 1.1 us
+       at typical, slow and fast. whole walks its codes after release at every corner.
+   * - C2
+     - The release takes 7 edges, not 6, so the plan's cycle count was one short.
+     - minor
+     - Counted from the logic bench: DONE comes 85 cycles after RST_N rises (12 settle cycles, six bits of 10
+       and the release), 84 in the whole bench.
+     - whole prints cal_cycles at every corner (row cal_cycles, at most 100).
+   * - C3
+     - An ordered undo at a second reset needs clock edges, so REL could stay high with the clock stopped.
+     - serious
+     - Already so in the logic: every control register resets asynchronously to the idle state.
+     - The Icarus reset test runs with CLK stopped; the logic bench resets after release and during the search.
+   * - C4
+     - A 1.1u/28u trim finger and a 9u/21u unit track differently over temperature: the full scale of a part
+       calibrated cold moves by 1.0 to 1.5 % when hot, and no row sees it.
+     - serious
+     - Every matched device is built from one 0.86u/24u finger.
+     - Hand run of the bias cell's reference and the array's devices at a fixed TRIM and 16 uA, 0 and 85 C:
+       +0.06 to +0.09 % (it was -0.8 to -1.3 %). A bench of its own is not built, which is listed.
+   * - C5
+     - With 93 fixed units the top of the trim range left 1 to 3 % at IBIAS 1.2, so a large untrimmed error
+       could saturate the trim at 63.
+     - minor
+     - 88 fixed fingers: nominal needs are 7 to 8 at slow and 55 to 57 at fast, with at least 6 codes each side.
+     - dc prints TRIM over 20 seeds at three corners; the crossings add the IBIAS extremes.
+   * - C6
+     - A step measured on the current, not on the reference width, reads 0.6 to 1.7 with perfect fingers, and
+       the trim bench holds NC and NF with ideal sources.
+     - minor
+     - trim_array measures steps of 1/I, the reference width, against its mean. NC and NF are held at a fixed
+       voltage because OA1 and OA2 hold them so in the circuit; the bench states it.
+     - trim_array on the extracted array (rows trim_step_max and trim_step_min).
+   * - C7
+     - VG carries about 27 pF and settles in 2.2 us at 85 C with IBIAS at 0.8, which left the comparator 2.8 us.
+     - minor
+     - Ten cycles a trim bit.
+     - Hand transients of the bias cell and array: 1.9 to 2.7 us. whole calibrates at every corner (function
+       rows).
+   * - C8
+     - A weak keeper in the shifter can lose the power-up race (0.3u/10u in the reviewer's generic cell), and a
+       strong one can stop it switching at sf, 0 C, VDDD 1.08 V against VDDA 3.6 V.
+     - serious
+     - The keeper is 0.3u/1u, which adds 0.03 to 0.08 ns to the delays at typical. vddd_off runs as a transient.
+     - blk_ls powers up after 10 us and 100 us VDDA ramps at every corner; the crossings run blk_ls at sf, 0 C,
+       VDDD 1.08 V and VDDA 3.6 V.
+   * - C9
+     - A PMOS S_CAL cannot pass 51.2 uA with the summing diode at 1.02 V (ss, 85 C, VDDA 3.0 V, IBIAS 1.2).
+     - serious
+     - Already an NMOS (B1).
+     - comp at three corners; the crossings add ss, 85 C, VDDA 3.0 V, IBIAS 1.2 to dc.
+   * - C10
+     - The plan's run caps added up to 308 of 360 CPU-minutes before the trim bench, the stability benches and the
+       flow, and dc's 60 runs at 124 to 537 s each would take 16 to 67 minutes on 8 cores.
+     - serious
+     - dc as transients (R1) on our own merged extraction (R2).
+     - ``.ci/run`` prints the CPU time of ``make check`` and each bench's summed run time.
+   * - C11
+     - Saving every node would take over 6 GB a whole run.
+     - minor
+     - The whole bench saves only the vectors it reads.
+     - whole at three corners in ``signoff run``.
