@@ -10,6 +10,10 @@
 .param t_offset={vddd_delay-2u}
 .csparam t_stop={235u+t_offset}
 vvdda VDDA 0 pwl(0 0 2u {vdd})
+* Edges every 10 ns while VDDA ramps keep the time steps short there: with our own extraction of the array the
+* slow corner's power-up died at VDDA near 0.5 V (timestep too small at IBIAS) when steps grew freely.
+vstartup STARTUP 0 pulse(0 1 0 5n 5n 5n 20n 110)
+rstartup STARTUP 0 1k
 vvddd VDDD 0 pwl(0 0 {2u+vddd_delay} 0 {4u+vddd_delay} {vddd})
 vvddl VDDL 0 pwl(0 0 {2u+vddd_delay} 0 {4u+vddd_delay} {vddd})
 

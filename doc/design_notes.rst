@@ -108,6 +108,12 @@ gives a drift of +0.06 % to +0.09 % from 0 to 85 C. The finger's mismatch is abo
 slow and fast put every trim step between 0.86 and 1.18 nominal steps (hand run on the schematic, bias cell and
 array with NC and NF held at VREF).
 
+That estimate was too kind. On the extracted array, 20 samples each at slow and fast (trim_array in the CI run of
+the array's configuration) gave steps from 0.690 to 1.390, outside 0.7 to 1.3. A single finger's sigma is about
+1.3 % there, over the 1 % budget of a trim width unit, and the 31 to 32 carry adds the errors of all 63 fingers.
+The planned fix is a trim width unit of four fingers, two in series and two in parallel, which keeps the finger's
+current and halves its sigma. Until it is built, trim_step_max and trim_step_min are listed as unmet.
+
 VG settling and the SAR's bit period
 ------------------------------------
 The larger units put about 11,000 um2 of gate on VG. After a 16-finger trim step the array current settles to
@@ -264,3 +270,13 @@ Layout rules met in the array
 - On the extracted array a plain DC sweep of TRIM failed at 7 to 8 (gmin, source and transient fallbacks all
   failed). ``rshunt = 1e10`` let it converge with no fallback, and a cold start that needed the fallbacks could
   land about 1 % off, so trim_array solves TRIM 0 twice and keeps the second point.
+
+Whole bench power-up on the extracted array
+-------------------------------------------
+With our own capacitance extraction of the array the whole bench died at slow 0.36 us into the VDDA ramp
+(timestep too small at IBIAS, VDDA near 0.5 V), while the same deck had passed with an earlier extraction. Neither
+a bias current held off until VDDA is up, ``rshunt`` of 1e10 or 1e12, nor a gmin of 1e-10 got past that point.
+A 10 ns maximum step or reltol of 1e-4 did, but on the whole run they would cost too much. The deck now has a
+pulse source with edges every 10 ns for the first 2.2 us, whose breakpoints keep the steps short only while VDDA
+ramps. A hand run of the slow deck with it passed the first 6 us (2,162 points).
+
