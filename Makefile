@@ -65,11 +65,13 @@ build/layout/igl_coarse_array.pex.spice: layout/extract.tcl layout/pex_netlist.t
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null > build/layout/pex.log
 	tclsh layout/pex_netlist.tcl build/layout/pex/merged.spice build/layout/igl_coarse_array.spice igl_coarse_array $@
 
-build/layout/igl_coarse_array_straps.spice: layout/strap_netlist.tcl spice/igl_coarse_array.spice build/layout/igl_coarse_array_straps.txt
-	tclsh layout/strap_netlist.tcl spice/igl_coarse_array.spice build/layout/igl_coarse_array_straps.txt $@
+build/layout/igl_coarse_array_straps.spice: layout/strap_netlist.tcl spice/igl_coarse_array.spice build/layout/igl_coarse_array_straps.txt \
+  build/sch/igl_coarse_cell.spice
+	tclsh layout/strap_netlist.tcl spice/igl_coarse_array.spice build/layout/igl_coarse_array_straps.txt $@.array
+	cat build/sch/igl_coarse_cell.spice $@.array > $@
 
 # Whole-circuit runs kept out of sign-off, one corner at a time (WHOLE_FLAGS=--schematic skips the drawn array)
-.PHONY: whole-late-vddd whole-pin-held
+.PHONY: whole-late-vddd whole-pin-held dc-straps crossings
 WHOLE_FLAGS ?=
 
 # VDDA up 50 us before VDDD
@@ -81,6 +83,22 @@ whole-late-vddd: all
 whole-pin-held: all
 	signoff sim $(CONFIG) whole --corner slow,fast --samples 0 -j 1 $(WHOLE_FLAGS) --at r_load=1k --at v_load=0.9 \
 	  --out build/signoff/whole-pin-held
+
+# dc at typical, seed 0, on the schematic array with the layout script's strap resistances, and without them
+dc-straps: all
+	signoff sim $(CONFIG) dc --corner typical --samples 2 --seed 0 -j 1 --schematic \
+	  -D array_schematic=build/layout/igl_coarse_array_straps.spice --out build/signoff/dc-straps
+	signoff sim $(CONFIG) dc --corner typical --samples 2 --seed 0 -j 1 --schematic --out build/signoff/dc-no-straps
+
+# Crossings of the operating ranges, once, outside CI: every block bench at each crossing corner, and dc where the
+# summing diode has its least headroom and where the bias runs against the process
+CROSSINGS := slow,ff_hot_low_supply,ss_fast_passives,ff_slow_passives,ff_low_bias,ss_high_bias,ss_hot_high_bias,sf_cold
+CROSSING_JOBS ?= 3
+crossings: all
+	signoff sim benches/crossings.toml stab_oa1 stab_oa2 stab_oa3 comp blk_ls blk_outsw vddd_off trim_array \
+	  --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/signoff/crossings-blocks
+	signoff sim benches/crossings.toml dc --corner ss_hot_high_bias,ff_low_bias,ss_high_bias --samples 2 --seed 0 -j $(CROSSING_JOBS) \
+	  --out build/signoff/crossings-dc
 
 clean:
 	rm -rf build

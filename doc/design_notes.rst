@@ -280,3 +280,53 @@ A 10 ns maximum step or reltol of 1e-4 did, but on the whole run they would cost
 pulse source with edges every 10 ns for the first 2.2 us, whose breakpoints keep the steps short only while VDDA
 ramps. A hand run of the slow deck with it passed the first 6 us (2,162 points).
 
+
+Strap resistance of the array
+-----------------------------
+The layout script reports the resistance of every VSS, NC, NF and VG strap segment, up to 5.6 ohm from a port to
+a unit, and layout/strap_netlist.tcl writes the schematic array with those resistors in place. ``make dc-straps``
+runs dc at typical on mismatch samples 1 and 2 of seed 0, once with the straps and once without, both on the
+schematic array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - straps
+     - TRIM
+     - DNL (LSB)
+     - INL (LSB)
+     - untrimmed error
+     - full-scale error
+   * - 1
+     - without
+     - 31
+     - 0.068
+     - 0.547
+     - -0.667 %
+     - +0.115 %
+   * - 1
+     - with
+     - 32
+     - 0.070
+     - 0.539
+     - -0.653 %
+     - -0.653 %
+   * - 2
+     - without
+     - 30
+     - 0.065
+     - 0.663
+     - -1.587 %
+     - -0.013 %
+   * - 2
+     - with
+     - 30
+     - 0.070
+     - 0.669
+     - -1.573 %
+     - +0.015 %
+
+The straps move DNL by at most 0.005 LSB and INL by at most 0.009 LSB, against the 0.1 to 0.3 LSB that the
+review feared. They raise the untrimmed full scale by 0.014 %, which in sample 1 was enough to move the search
+from TRIM 31 to 32. That result, -0.653 %, is the one-sided search's expected edge at d = 0.65 %.

@@ -53,7 +53,9 @@ Plan review
      - serious
      - Wide symmetric straps and a bench that adds the layout script's strap resistances.
      - The layout script reports each strap's resistance (up to 5.6 ohm from a port to a unit) and a bench netlist
-       of the array adds them. The dc run with it at typical is pending.
+       of the array adds them. ``make dc-straps`` (dc at typical, samples 1 and 2 of seed 0, schematic array with
+       and without the straps, both pin voltages): DNL 0.070 and 0.070 LSB with the straps against 0.068 and
+       0.065 LSB without, INL within 0.009 LSB of each other.
    * - S6
      - One HOLD line switched S_CAL, S_HOLD, S_REL and OA3 together, so the summing diode could join the pin.
      - serious
