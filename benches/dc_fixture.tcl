@@ -2,9 +2,9 @@
 # Body of the DC benches (dc, fsvout, leak): igl_dac's control lines, pin and trim search, as two transients
 
 namespace eval fixture {
-    variable knob [dict create tmax 20e-6 dwell 40e-6 ramp 10e-9 segments 10 tail 100e-9 \
-        mode_ramp 1e-6 mode_segments 4 trial 10e-6 pin_ramp 4e-6 pin_segments 5 search_tmax 50e-9 search_trtol 7 \
-        measure_trtol 1000]
+    variable knob [dict create tmax 20e-6 dwell 40e-6 ramp 10e-9 segments 10 stage 1e-9 tail 100e-9 \
+        mode_ramp 1e-6 mode_segments 4 calibrate_segments 10 trial 10e-6 pin_ramp 4e-6 pin_segments 5 \
+        search_tmax 200e-9 search_trtol 7 measure_trtol 1000]
     variable lines
     variable clock
     variable time
@@ -129,7 +129,8 @@ proc fixture::step {changes {segments {}}} {
 # Calibration state, entered with the pin at 2.6 V and code 1023. HOLD joins NDUM to NOUT and OA3 stops while
 # the pin still holds both, then S_CAL closes and S_REL opens, so the summing diode takes NOUT over from the pin.
 # Opening S_REL first would let full scale drain NOUT to ground, closing S_CAL at 0.9 V would let the diode source
-# milliamperes into the pin, and OA3 left running would slew NDUM behind NOUT.
+# milliamperes into the pin, and OA3 left running would slew NDUM behind NOUT. S_REL and the comparator's
+# enable keep ten segments each, because a slow run died in the comparator's power-up with three.
 proc fixture::calibrate {} {
     step {PINA 2.6}
     dwell 10e-6
@@ -137,9 +138,9 @@ proc fixture::calibrate {} {
     dwell 1e-6
     step {CAL_EN_H 1}
     dwell 1e-6
-    step {REL_H 0} [knob segments]
+    step {REL_H 0} [knob calibrate_segments]
     dwell 1e-6
-    step {CMP_EN_H 1} [knob segments]
+    step {CMP_EN_H 1} [knob calibrate_segments]
 }
 
 # The SAR, MSB first: set the trial bit, let the array and the comparator settle for ten clock cycles as
@@ -164,6 +165,7 @@ proc fixture::search {} {
 # cell (the lower cell's select turning on as the code falls, the old one turning off as it rises) or a trim
 # segment is cut into short segments, because a time step across a cell's logic flipping fails Newton and the
 # transient does not recover; Newton takes the other stages, 31 fine lines at once among them, in one step.
+# Ten segments are kept: with five, a slow seed of the four-finger trim array died later in its run (703 to 672).
 # The dwell flag drops in the first segment and rises in the last; the tags change in the first.
 proc fixture::move {code phase {trim {}}} {
     variable current
@@ -184,7 +186,7 @@ proc fixture::move {code phase {trim {}}} {
     }
     set trimmed [expr {$trim ne {}}]
     if {$trimmed} { lappend middle TRIMSEL $trim }
-    set short [expr {[knob ramp] / [knob segments]}]
+    set short [knob stage]
     set stages {}
     foreach {names event} [list $on [expr {$after < $before}] $middle $trimmed $off [expr {$after > $before}]] {
         if {[llength $names] == 0} continue
@@ -363,9 +365,10 @@ proc fixture::write {channel bench} {
     }
 
     # The comparator flips at a time the bench cannot know, and a time step across a flip fails Newton, after
-    # which ngspice retries from the failed iterate and the run dies. So the search holds every step to 50 ns
-    # (ngspice's step control on top); the measuring run steers its steps with breakpoints alone and grows them
-    # freely in each dwell.
+    # which ngspice retries from the failed iterate and the run dies. So the search holds every step to 200 ns
+    # and keeps ngspice's step control (trtol 7), which shortens the steps while NOUT and the comparator move;
+    # at trtol 20 a fast run died at a flip. The measuring run steers its steps with breakpoints alone and grows
+    # them freely in each dwell.
     puts $channel "\n.control"
     puts $channel "option num_threads=1 noinit"
     puts $channel "save v(done_search) v(hold0) v(hold1) v(hold2) v(hold3) v(hold4) v(hold5) v(trim_fixed)"

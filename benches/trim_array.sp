@@ -27,17 +27,20 @@ rcol5 sel_lo COL5 200
 rcol6 sel_lo COL6 200
 rcol7 sel_lo COL7 200
 
-* trim index, each line and its complement an expression of it. The sweep starts with a second point at TRIM 0:
-* where the cold start needs ngspice's fallbacks its solution can be a little off, and the repeated point
-* converges from it by Newton alone.
+* TRIM follows a Gray code of the sweep index, so each point switches one segment and Newton carries over from
+* the last point; with the carries of a binary count the sweep fell back to gmin stepping at several points. The
+* sweep starts with a second point at TRIM 0: where the cold start needs ngspice's fallbacks its solution can be
+* a little off, and the repeated point converges from it by Newton alone.
 vtrim tidx 0 0
 .func bit(x, w) {floor(max(x, 0) / w + 0.001) - 2 * floor(max(x, 0) / (2 * w) + 0.001)}
-btrim0 t0 0 v = {vdd} * bit(v(tidx), 1)
-btrim1 t1 0 v = {vdd} * bit(v(tidx), 2)
-btrim2 t2 0 v = {vdd} * bit(v(tidx), 4)
-btrim3 t3 0 v = {vdd} * bit(v(tidx), 8)
-btrim4 t4 0 v = {vdd} * bit(v(tidx), 16)
-btrim5 t5 0 v = {vdd} * bit(v(tidx), 32)
+.func gray(x, w) {abs(bit(x, w) - bit(x, 2 * w))}
+btrim0 t0 0 v = {vdd} * gray(v(tidx), 1)
+btrim1 t1 0 v = {vdd} * gray(v(tidx), 2)
+btrim2 t2 0 v = {vdd} * gray(v(tidx), 4)
+btrim3 t3 0 v = {vdd} * gray(v(tidx), 8)
+btrim4 t4 0 v = {vdd} * gray(v(tidx), 16)
+btrim5 t5 0 v = {vdd} * gray(v(tidx), 32)
+btrimval trim_value 0 v = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5)) / {vdd}
 btrimb0 tb0 0 v = {vdd} - v(t0)
 btrimb1 tb1 0 v = {vdd} - v(t1)
 btrimb2 tb2 0 v = {vdd} - v(t2)
@@ -68,7 +71,7 @@ x1 VDDA 0 VG NC NF ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
 .control
 option num_threads=1
 option klu
-save i(vncp) i(vnfp) v(VG)
+save i(vncp) i(vnfp) v(VG) v(trim_value)
 dc vtrim -1 63 1
 rusage totiter
 
@@ -77,7 +80,15 @@ rusage totiter
 let isum = i(vncp) + i(vnfp)
 let points = length(isum)
 if points = 65
-  let itot = isum[1,64]
+  let swept = isum[1,64]
+  let applied = v(trim_value)[1,64]
+  let itot = vector(64)
+  let i = 0
+  while i < 64
+    let code = floor(applied[i] + 0.5)
+    let itot[code] = swept[i]
+    let i = i + 1
+  end
   let width = 1 / itot
   let step = width[1,63] - width[0,62]
   let mean_step = (width[63] - width[0]) / 63

@@ -111,8 +111,29 @@ array with NC and NF held at VREF).
 That estimate was too kind. On the extracted array, 20 samples each at slow and fast (trim_array in the CI run of
 the array's configuration) gave steps from 0.690 to 1.390, outside 0.7 to 1.3. A single finger's sigma is about
 1.3 % there, over the 1 % budget of a trim width unit, and the 31 to 32 carry adds the errors of all 63 fingers.
-The planned fix is a trim width unit of four fingers, two in series and two in parallel, which keeps the finger's
-current and halves its sigma. Until it is built, trim_step_max and trim_step_min are listed as unmet.
+Part of that spread came from the extraction. The kit draws each instance's width and length error once, so a
+segment that our extraction merges into one multiplied device moves all its fingers' widths together. With every
+trim finger written as its own device the same 40 samples gave 0.661 to 1.147, still one sample under 0.7. A
+single finger is simply too small.
+
+Fix: a trim width unit is four fingers, two in parallel over two in parallel, joined at a mid node of its own
+(xfingK_J_mid). It has a finger's W/L and four times its gate area, so its sigma is half a finger's. In the kit's
+PSP models the stack carries 1.019 to 1.023 times the current of one finger (fast to slow, at the reference's
+gate voltage, small deck of the composite beside one finger). The trim range therefore grows by about 1.4
+fingers, and TRIM 32 lands 0.7 finger wider than before. We kept the 24 um finger everywhere. A stack of 24.5 um
+fingers would weigh 0.998 to 1.002, but it would leave the one-finger rule. In the layout a unit spans two site
+columns, with its lower pair on the left and its upper pair on the right, so the middle strip grew by 13.2 um
+and the array by 189 devices (875 in our extraction), which adds about 3,900 um2 of gate to VG. trim_array then
+gave steps from 0.920 to 1.094 on the schematic (38 samples at slow and fast) and from 0.936 to 1.098 on the
+extracted array (40 samples). At slow, seed 0, dc searches TRIM 6 and 7, six codes clear of the bottom.
+
+The extra mid nodes made trim_array's DC sweep slow. At slow it took 22,226 Newton iterations, where single
+fingers written as devices of their own took about 8,400. A binary count switches several segments at each
+carry, so TRIM now follows a Gray code of the sweep index, which switches one segment a point, and the bench
+puts the points back in TRIM order before it takes the steps. The figures are unchanged (1.00944 and 0.947312
+in the same sample) and the iterations fall to 13,772. The first point still needs gmin stepping and each
+other point about 230 iterations. None of vntol 1e-5, abstol 1e-10, gmin 1e-10, reltol 1e-3 or the sparse
+solver in place of KLU changed that count, and without rshunt the sweep took 42,000 iterations for eight points.
 
 VG settling and the SAR's bit period
 ------------------------------------
@@ -330,3 +351,113 @@ schematic array.
 The straps move DNL by at most 0.005 LSB and INL by at most 0.009 LSB, against the 0.1 to 0.3 LSB that the
 review feared. They raise the untrimmed full scale by 0.014 %, which in sample 1 was enough to move the search
 from TRIM 31 to 32. That result, -0.653 %, is the one-sided search's expected edge at d = 0.65 %.
+
+Crossings of the operating ranges
+---------------------------------
+``make crossings`` runs every block bench once at each crossing corner of benches/crossings.toml, nominal
+devices, on the schematics and the extracted array. The corners are slow and cold (ss, 3.0 V, 0 C), fast
+and hot at the lowest supplies (ff, 3.0 V, VDDD 1.08 V, 85 C), passives against transistors (ss with the fast
+resistors and capacitors, ff with the slow ones), IBIAS at 0.8 on the fast process and 1.2 on the slow one, slow
+and hot at high bias (the summing diode's least headroom) and sf at 0 C (the shifter's weakest pull-down against
+its strongest latch). Every block works at every crossing and no row is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - worst figure
+     - corner
+   * - stab_oa1, stab_oa2
+     - phase margin 58.7 and 62.8 deg
+     - ff, 3.0 V, 85 C
+   * - stab_oa3
+     - phase margin 49.3 deg (54.7 at ss with IBIAS 1.2)
+     - ff with IBIAS 0.8
+   * - comp
+     - 4.34 us to decide 0.05 % after a 25 % step, trip within 0.007 % of IREF / (1 + d)
+     - sf, 0 C
+   * - blk_ls
+     - 8.6 ns falling delay, power-up output below 3.2 mV with VDDD absent
+     - ss, 85 C, IBIAS 1.2
+   * - blk_outsw
+     - S_REL 665 ohm
+     - ss, 85 C, IBIAS 1.2
+   * - vddd_off
+     - 45.5 uA from VDDA with VDDD absent (limit 80 uA)
+     - ff with the slow passives
+   * - trim_array
+     - steps 0.996 to 1.001 nominal (no mismatch), full scale 32.4 to 83.4 uA over TRIM 63 to 0
+     - every crossing
+
+The same target runs dc on mismatch samples 1 and 2 of seed 0 at the three crossings that move the trim and
+the summing diode most. Five of the six runs gave figures within every row: TRIM 54 to 56 with an untrimmed
+error of +17.8 to +19.2 % at ss with IBIAS 1.2 (cold and hot), and TRIM 8 at ff with IBIAS 0.8 (-20.2 %), so
+the search keeps at least seven codes at either end. DNL reached 0.044 LSB, INL 1.04 LSB and the full-scale
+error 0.61 %. The sixth, ff with IBIAS 0.8, sample 2, found TRIM 7 and then died in the measuring
+transient at 748 us (time step too small at IBIAS). That failure is listed and not mended yet. These runs
+used the single trim fingers and the dc knobs before the changes of "DC bench time".
+
+OA3's margin at ff with IBIAS 0.8 is the smallest in the design, 4.3 degrees above the limit. It is kept as it
+is because no sign-off corner reaches it, and it is the first thing to look at if the bias range widens. The
+comparator's slowest decision (4.34 us) and VG's settling after a trim step (up to 2.8 us) together stay within
+the SAR's 10-cycle bit.
+
+DC bench time
+-------------
+After the merged extraction a dc run still took 257 to 322 s against its 240 s budget. Breakpoints set the cost:
+after each one ngspice cuts the step to a tenth of the gap and then at most doubles it, so a dwell after a code
+move costs about 18 points, a pin ramp about 21 and a dwell after a ramp about 12, and the measuring transient
+cannot go much below 16,000 to 20,000 iterations at 8 to 9 ms each. Two knobs of benches/dc_fixture.tcl were
+were tried, each checked against the same runs with the old knobs (three corners, two mismatch seeds each at
+slow and fast, fsvout at 0 and 85 C, leak at fast, array with single trim fingers). The table has both knobs
+changed, and only the first of them is kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before
+     - after
+     - Newton iterations
+   * - dc slow
+     - 271 s
+     - 228 s
+     - 27,840 to 25,379
+   * - dc typical
+     - 267 s
+     - 229 s
+     - 30,712 to 28,045
+   * - dc fast
+     - 260 s
+     - 210 s
+     - 30,123 to 25,752
+   * - fsvout slow, 0 and 85 C
+     - 88 and 83 s
+     - 49 and 47 s
+     - 8,724 to 6,579
+   * - leak fast
+     - 113 s
+     - 73 s
+     - 12,104 to 10,320
+
+Every TRIM is unchanged and every printed figure agrees within 0.005 LSB and 0.00001 %. Single settled points
+moved by at most 0.04 nA. The changes and what was tried beside them:
+
+- The search's step cap went from 50 to 200 ns with trtol 7 kept, which took the search from 73 to 96 s down to
+  35 to 58 s. The comparator flips at the same times and NOUT at each trial's end agrees to six digits. A 500 ns
+  cap saved only 330 more iterations at typical, and trtol 20 with it died at fast at a comparator flip.
+- A coarse step cut into 5 segments of 2 ns instead of 10 passed those runs and saved 600 to 4,000 iterations.
+  Three segments died at fast (288 to 287, 3.3 ns each) and at a slow seed (768 to 767, 2 ns each), and three in
+  the calibration's S_REL and comparator enable died at the comparator's power-up. Once the trim units had four
+  fingers, the five-segment deck died at slow in sample 1 of seed 0 at the fine step from 703 to 672 (time step
+  too small at IBIAS), a run that had passed with ten segments. The deck is back at ten segments.
+- Shorter trials were not run: at typical the last bit settles 3.4 us into its trial and NOUT still drifts after
+  5 us, so a 3 us trial would have found TRIM 30 instead of 31.
+- No tail after a change saved 130 iterations but moved single points by up to 0.39 nA. One-segment stages of
+  50 ns died at slow (96 to 95). Pin ramps in 2 or 4 segments died (typical at code 992, slow at code 0). A
+  40 us maximum step changed nothing, because dwell steps never grow past about 20 us. itl4 = 30 did not save the
+  three-segment step. KLU did not get the measuring run past its operating point in 3.5 minutes.
+
+The four-finger trim units then added 120 devices to the extracted array (875), which costs about as much again:
+dc at slow, seed 0, took 77 + 307 s and 87 + 295 s for its two transients with the old knobs, on a loaded
+machine. The 150 s aim is out of reach with these knobs, and the budget is listed as missed.

@@ -40,8 +40,8 @@ Plan review
      - The largest trim step was not budgeted and could reach 1.7 % full-scale error.
      - serious
      - Iref_int 16 uA, d = 0.65 %, every trim step within 0.7 to 1.3 nominal steps at 3 sigma.
-     - trim_array (TRIM 0 to 63 on the extracted array, slow and fast, 20 seeds each): largest step 1.145 and
-       smallest 0.824 nominal steps. Every trim finger is 0.86u/24u, about 1 % sigma (see R4).
+     - trim_array (TRIM 0 to 63 on the extracted array, slow and fast, 20 samples each), the array's rows
+       trim_step_max and trim_step_min in ``signoff run signoff/igl_coarse_array.toml``. See R4 for the figures.
    * - S4
      - INL budget compared a mid-scale sigma with a worst-of-31-boundaries, worst-of-20-seeds limit.
      - serious
@@ -63,9 +63,9 @@ Plan review
        code 0. S_CAL became an NMOS (see the block findings).
      - whole prints the peak sourced pin current and the sourced charge at release and after a second reset: 0.012
        to 0.015 pC and 0.011 to 0.056 pC over the three corners, with spikes up to 242 uA. ``make whole-pin-held``
-       (pin near 0.9 V through 1 kOhm) at slow and fast: 385 and 1420 uA peak, 0.097 and 0.27 pC at release,
-       0.040 and 0.081 pC at a second reset, far below the 1 to 15 pC of the failing case. That run used an
-       earlier whole deck and is repeated on the final one before the figures are final.
+       (pin near 0.9 V through 1 kOhm, whole deck with the start-up steps, drawn array) at slow and fast: 378 and
+       1416 uA peak, 0.096 and 0.266 pC at release, 0.040 and 0.085 pC at a second reset, far below the 1 to
+       15 pC of the failing case. Both calibrations end within 0.37 % (TRIM 8 and 56).
    * - S7
      - With VDDA up and VDDD absent the shifters settled at random, so REL could close.
      - serious
@@ -266,9 +266,12 @@ named. Each row gives the failing case as measured, the fix, and the run that no
      - Trim segments of narrow fingers did not scale with width: the 31 to 32 step was 2.1 % of full scale against
        0.63 % for an ordinary step.
      - serious
-     - Every matched device (unit, reference and trim) is built from one 0.86u/24u finger.
-     - trim_array on the extracted array, slow and fast, 20 seeds each (the array's rows trim_step_max at most 1.3
-       and trim_step_min at least 0.7): 1.007 to 1.145 and 0.824 to 0.987.
+     - Every matched device (unit, reference and trim) is built from one 0.86u/24u finger. A trim width unit is
+       four such fingers, two in parallel over two in parallel, because a single finger's sigma of about 1.3 %
+       put the 31 to 32 step outside 0.7 to 1.3 steps (0.690 to 1.390 over 40 samples).
+     - trim_array on the extracted array, slow and fast, 20 samples each (the array's rows trim_step_max at most
+       1.3 and trim_step_min at least 0.7): 1.007 to 1.098 and 0.936 to 0.996 in a hand run of the array's
+       configuration; CI repeats it.
    * - R5
      - The trim codes that calibration needs spanned 56 of 64, and one slow seed in 20 saturated at 0.
      - serious

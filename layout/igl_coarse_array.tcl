@@ -8,6 +8,7 @@ set finger_w 0.86
 set finger_l 24.0
 set unit_fingers 12
 set ref_half_fingers 11
+set trim_rows 22
 set trim_on_w 2.0
 set trim_off_w 0.6
 set logic_l 0.45
@@ -20,7 +21,7 @@ set cell_keeper_w 0.5
 set finger_pitch 1.2
 set site_w 27.0
 set site_h 23.0
-set middle_h 22.0
+set middle_h 35.2
 set odd_row_shift 0.425
 set track_pitch 0.5
 set channel_h 12.0
@@ -33,10 +34,10 @@ set code_site {
     {0 4} {3 3} {0 1} {3 6} {1 0} {2 7} {1 4} {2 3} {1 6} {2 1} {0 5} {3 2} {0 0} {3 7} {1 2} {2 5}
 }
 
-# Trim segment of each finger in the three trim slots right of the spine, bottom to top, spine outwards. The
-# slots left of the spine hold the point reflection, so every segment but the single finger of segment 0 has its
-# centroid on the array's centre and the larger segments sit nearest to it. The reflection of segment 0 is left
-# empty.
+# Trim segment of each trim unit in the three trim slots right of the spine, bottom to top, spine outwards. A
+# slot is two site columns and a unit two rows of it. The slots left of the spine hold the point reflection, so
+# every segment but the single unit of segment 0 has its centroid on the array's centre and the larger segments
+# sit nearest to it. The reflection of segment 0 is left empty.
 set trim_right {
     {5 5 5 5 5 5 5 5 5 5 5}
     {3 4 4 5 5 5 5 5 4 4 3}
@@ -55,11 +56,14 @@ array set sheet_ohm {metal4 0.088 metal5 0.088}
 
 # drawing helpers
 set flip 0
+set origin_x 0
 
 proc snap {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
 
 proc R {layer x0 y0 x1 y1} {
     if {$::flip} { lassign [list [expr {-$y1}] [expr {-$y0}]] y0 y1 }
+    set x0 [expr {$x0 + $::origin_x}]
+    set x1 [expr {$x1 + $::origin_x}]
     box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     paint $layer
 }
@@ -119,6 +123,7 @@ set mu_x0 1.16
 set mu_x1 [expr {$mu_x0 + $finger_l + 0.68}]
 set mu_y0 1.05
 set mu_top [expr {$mu_y0 + ($unit_fingers - 1) * $finger_pitch + $finger_w}]
+set trim_top [expr {$mu_y0 + ($trim_rows - 1) * $finger_pitch + $finger_w}]
 set source_x [expr {$mu_x0 + 0.15}]
 set drain_x [expr {$mu_x1 - 0.15}]
 set vg_stack_x 6.0
@@ -134,18 +139,19 @@ proc fingers {n} {
 
 # substrate rail with a p tap under it, and a tap between neighbouring stacks that also keeps the thick-oxide
 # layer in one piece across the site boundary
-proc substrate_rail {} {
+proc substrate_rail {{top ""}} {
+    if {$top eq ""} { set top $::mu_top }
     R metal1 0 0.08 $::site_w 0.42
     R hvpsd 0.2 0.1 [expr {$::site_w - 0.2}] 0.4
     R hvpsc 0.3 0.17 [expr {$::site_w - 0.3}] 0.33
-    R hvpsd -0.95 0.1 0.95 [expr {$::mu_top + 0.75}]
-    R hvpsc -0.08 0.17 0.08 [expr {$::mu_top + 0.68}]
-    R metal1 -0.1 0.08 0.1 [expr {$::mu_top + 0.73}]
+    R hvpsd -0.95 0.1 0.95 [expr {$top + 0.75}]
+    R hvpsc -0.08 0.17 0.08 [expr {$top + 0.68}]
+    R metal1 -0.1 0.08 0.1 [expr {$top + 0.73}]
 }
 
 # fingers at the given positions under one gate plate, contacted along its bottom edge; the drains are joined
-# in a bar or left as one pad each
-proc finger_stack {positions drains} {
+# in a bar or left as one pad each, and so are the sources, whose bar runs down to the substrate rail
+proc finger_stack {positions drains {sources bar}} {
     global mu_x0 mu_x1 mu_y0 source_x drain_x finger_w finger_pitch
     set first [expr {$mu_y0 + [lindex $positions 0] * $finger_pitch}]
     set top [expr {$mu_y0 + [lindex $positions end] * $finger_pitch + $finger_w}]
@@ -159,15 +165,19 @@ proc finger_stack {positions drains} {
     R poly [expr {$mu_x0 + 0.34}] 0.6 [expr {$mu_x1 - 0.34}] [expr {$top + 0.18}]
     R polycont [expr {$mu_x0 + 0.49}] 0.67 [expr {$mu_x1 - 0.49}] 0.83
     R metal1 [expr {$mu_x0 + 0.44}] 0.64 [expr {$mu_x1 - 0.44}] 0.86
-    R metal1 [expr {$source_x - 0.11}] 0.08 [expr {$source_x + 0.11}] [expr {$top - 0.02}]
+    if {$sources eq "bar"} {
+        R metal1 [expr {$source_x - 0.11}] 0.08 [expr {$source_x + 0.11}] [expr {$top - 0.02}]
+    }
     if {$drains eq "bar"} {
         R metal1 [expr {$drain_x - 0.08}] [expr {$first + 0.02}] [expr {$drain_x + 0.08}] [expr {$top - 0.02}]
     }
     return $top
 }
 
-proc strap_stacks {} {
-    foreach y $::vss_stack_y { stack $::source_x $y 1 4 }
+proc strap_stacks {{nets {VSS VG}}} {
+    if {"VSS" in $nets} {
+        foreach y $::vss_stack_y { stack $::source_x $y 1 4 }
+    }
     vwire metal1 $::vg_stack_x 0.64 [expr {$::vg_stack_y + 0.145}] 0.22
     stack $::vg_stack_x $::vg_stack_y 1 4
 }
@@ -322,10 +332,11 @@ proc ref_cell {name mirrored} {
 
 # Dummy with every terminal on VSS: the unit's outline and gate plate over one diffusion, so each site is one
 # device in the extracted netlist rather than twelve, which the DC benches would evaluate at every iteration
-proc dummy_cell {name mirrored} {
-    global mu_x0 mu_x1 mu_y0 mu_top source_x drain_x
+proc dummy_cell {name mirrored {mu_top ""}} {
+    global mu_x0 mu_x1 mu_y0 source_x drain_x
+    if {$mu_top eq ""} { set mu_top $::mu_top }
     new_cell $name $mirrored
-    substrate_rail
+    substrate_rail $mu_top
     R hvndiff $mu_x0 $mu_y0 $mu_x1 $mu_top
     dcol hvndc $source_x [expr {$mu_y0 + 0.07}] [expr {$mu_top - 0.07}]
     dcol hvndc $drain_x [expr {$mu_y0 + 0.07}] [expr {$mu_top - 0.07}]
@@ -338,31 +349,59 @@ proc dummy_cell {name mirrored} {
     close_cell $name
 }
 
-# trim fingers: each drain runs to its segment's track beside the stack, which rises to the segment bus
-proc dt_track_x {index} { return [expr {$::mu_x1 + 0.06 + $index * 0.42}] }
-proc dt_bus_y {seg} { return [expr {15.8 + $seg * 0.5}] }
+# Trim units span two site columns: the lower pair of fingers on the left, the upper pair beside it on the
+# right. Each unit's mid node crosses the tap between the columns on metal2, and each upper drain runs to its
+# segment's track beside the right column, which rises to the segment bus.
+proc dt_track_x {index} { return [expr {$::site_w + $::mu_x1 + 0.06 + $index * 0.42}] }
+proc dt_bus_y {seg} { return [expr {$::trim_top + 1.89 + $seg * 0.5}] }
 
 proc trim_cell {name segments} {
+    global site_w mu_y0 finger_pitch finger_w source_x drain_x trim_top
     new_cell $name 0
-    substrate_rail
     set positions {}
     set k 0
     foreach seg $segments {
-        if {$seg ne "-"} { lappend positions $k }
+        if {$seg ne "-"} { lappend positions [expr {2 * $k}] [expr {2 * $k + 1}] }
         incr k
     }
+
+    # lower fingers, sources on the rail
+    substrate_rail $trim_top
     finger_stack $positions pads
     strap_stacks
+
+    # upper fingers
+    set ::origin_x $site_w
+    substrate_rail $trim_top
+    finger_stack $positions pads pads
+    strap_stacks VG
+    set ::origin_x 0
+
     set present [lsort -unique [lsearch -all -inline -not -exact $segments -]]
     set k 0
     foreach seg $segments {
         if {$seg ne "-"} {
-            set y [expr {$::mu_y0 + $k * $::finger_pitch + $::finger_w / 2}]
+            set y0 [expr {$mu_y0 + 2 * $k * $finger_pitch}]
+            set y1 [expr {$y0 + $finger_pitch + $finger_w}]
+            set ym [expr {($y0 + $y1) / 2}]
+            set upper_source [expr {$site_w + $source_x}]
+            set upper_drain [expr {$site_w + $drain_x}]
+
+            # mid node
+            R metal1 [expr {$drain_x - 0.08}] [expr {$y0 + 0.02}] [expr {$drain_x + 0.08}] [expr {$y1 - 0.02}]
+            R metal1 [expr {$upper_source - 0.08}] [expr {$y0 + 0.02}] [expr {$upper_source + 0.08}] [expr {$y1 - 0.02}]
+            stack $drain_x $ym 1 2
+            stack $upper_source $ym 1 2
+            hwire metal2 [expr {$drain_x - 0.1}] [expr {$upper_source + 0.1}] $ym 0.29
+
+            # drains to the segment track
             set x [dt_track_x [lsearch -exact $present $seg]]
-            stack $::drain_x $y 1 2
-            hwire metal2 [expr {$::drain_x - 0.145}] [expr {$x + 0.145}] $y 0.29
-            stack $x $y 2 3
-            lappend low($seg) $y
+            foreach y [list [expr {$y0 + $finger_w / 2}] [expr {$y1 - $finger_w / 2}]] {
+                stack $upper_drain $y 1 2
+                hwire metal2 [expr {$upper_drain - 0.145}] [expr {$x + 0.145}] $y 0.29
+                stack $x $y 2 3
+                lappend low($seg) $y
+            }
         }
         incr k
     }
@@ -375,12 +414,12 @@ proc trim_cell {name segments} {
 }
 
 # trim switches: per segment an on switch from VG and an off clamp to VSS, gates carried up to the port tracks
-proc trim_port_y {t} { return [expr {15.6 + $t * 0.5}] }
+proc trim_port_y {t} { return [expr {$::trim_top + 1.69 + $t * 0.5}] }
 
 proc switch_cell {name} {
     global trim_on_w trim_off_w
     new_cell $name 0
-    substrate_rail
+    substrate_rail $::trim_top
     set yb 6.0
     for {set i 0} {$i < 6} {incr i} {
         set bx [expr {2.0 + $i * 3.1}]
@@ -463,10 +502,15 @@ proc place_rows {} {
         set slot [expr {$j - $spine_column}]
         if {$slot == 0} {
             set cell switches
-        } elseif {abs($slot) <= 3} {
-            set cell trim$slot
+        } elseif {$j == 0 || $j == $columns - 1} {
+            set cell dummy_tall
+        } elseif {$slot > 0 && $slot % 2 == 1} {
+            set cell trim[expr {($slot + 1) / 2}]
+        } elseif {$slot < 0 && $slot % 2 == 0} {
+            set cell trim-[expr {-$slot / 2}]
         } else {
-            set cell dummy0
+            # right column of a trim slot
+            continue
         }
         place igl_coarse_array_$cell [site_x 1 $j] $::middle_y
     }
@@ -475,8 +519,8 @@ proc place_rows {} {
 # segment buses and port tracks across the middle strip
 proc draw_trim_wiring {} {
     global spine_column middle_y
-    set x0 [expr {[site_x 1 [expr {$spine_column - 3}]] + [dt_track_x 0] - 0.145}]
-    set x1 [expr {[site_x 1 [expr {$spine_column + 3}]] + [dt_track_x 4] + 0.145}]
+    set x0 [expr {[site_x 1 [expr {$spine_column - 6}]] + [dt_track_x 0] - 0.145}]
+    set x1 [expr {[site_x 1 [expr {$spine_column + 5}]] + [dt_track_x 4] + 0.145}]
     for {set seg 0} {$seg < 6} {incr seg} {
         hwire metal4 $x0 $x1 [expr {$middle_y + [dt_bus_y $seg]}] 0.2
     }
@@ -706,6 +750,7 @@ foreach m {0 1} {
     ref_cell igl_coarse_array_ref$m $m
     dummy_cell igl_coarse_array_dummy$m $m
 }
+dummy_cell igl_coarse_array_dummy_tall 0 $trim_top
 foreach slot {1 2 3} segments $trim_right {
     trim_cell igl_coarse_array_trim$slot $segments
     set left [lreverse $segments]

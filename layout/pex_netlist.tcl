@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Wraps Magic's flat extraction of the array in the schematic's subcircuit line and drops the dummies,
-# whose four terminals all sit on VSS
+# Wraps Magic's flat extraction of the array in the schematic's subcircuit line, drops the dummies, whose four
+# terminals all sit on VSS, and names the cell and trim nets as the schematic does
 
 namespace eval pex {}
 
@@ -90,6 +90,27 @@ proc pex::cell_names {devices} {
     return $names
 }
 
+# Schematic names for the trim segments' drains and their units' mid nodes. A unit's upper fingers have their
+# gate on VG and one side on the segment's drain; the units of a segment are numbered in the extraction's order.
+proc pex::trim_names {devices} {
+    set names [dict create]
+    for {set segment 0} {$segment < 6} {incr segment} {
+        set drain [one [across $devices n TRIM$segment VG] "segment $segment drain"]
+        set mids [lsort -dictionary [across $devices n VG $drain]]
+        if {[llength $mids] != 1 << $segment} {
+            error "segment $segment: [llength $mids] trim units, not [expr {1 << $segment}]"
+        }
+        dict set names $drain DT$segment
+        set unit 0
+        foreach mid $mids {
+            if {"VSS" ni [across $devices n VG $mid]} { error "segment $segment: $mid does not reach VSS" }
+            dict set names $mid xfing${segment}_${unit}_mid
+            incr unit
+        }
+    }
+    return $names
+}
+
 proc pex::write {extracted schematic cell output} {
     set ports [ports [read_lines $schematic] $cell]
     set body {}
@@ -115,7 +136,7 @@ proc pex::write {extracted schematic cell output} {
         lappend body $line
     }
     if {$devices == 0} { error "no device in $extracted" }
-    set names [cell_names [devices $body]]
+    set names [dict merge [cell_names [devices $body]] [trim_names [devices $body]]]
     set body [lmap line $body {
         join [lmap field [regexp -all -inline {\S+} $line] {
             expr {[dict exists $names $field] ? [dict get $names $field] : $field}

@@ -7,7 +7,13 @@
 * Every matched device is built from one finger, 0.86u/24u, so their ratios hold
 * over temperature (a 1.1u/28u trim finger against a 9u/21u unit drifted the full
 * scale by 1.3 % from 0 to 85 C). A unit is 12 fingers, the reference 88 fixed
-* fingers plus TRIM, nominally 120 at TRIM 32, so a unit carries Iref_int / 10.
+* fingers plus TRIM trim units, nominally 120 at TRIM 32, so a unit carries
+* Iref_int / 10.
+*
+* A trim unit is four fingers, two in parallel over two in parallel. It has the
+* width of one finger and half its mismatch: with single fingers (sigma 1.3 %)
+* the 31 to 32 step, which carries the errors of all 63 units, reached 1.39
+* nominal steps. The stack weighs 1.019 to 1.023 fingers over the corners.
 
 .subckt igl_coarse_array VDDA VSS VG NC NF
 + ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
@@ -19,70 +25,260 @@ xrefq1 VG VG VSS VSS sg13_hv_nmos w=18.92u l=24u ng=22 m=1
 xrefq2 VG VG VSS VSS sg13_hv_nmos w=18.92u l=24u ng=22 m=1
 xrefq3 VG VG VSS VSS sg13_hv_nmos w=18.92u l=24u ng=22 m=1
 
-* trim segments of 1 to 32 fingers, each switched onto VG or held off at VSS
-xfing0_0 DT0 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing1_0 DT1 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing1_1 DT1 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing2_0 DT2 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing2_1 DT2 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing2_2 DT2 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing2_3 DT2 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing3_0 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing3_1 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing3_2 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing3_3 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing3_4 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing3_5 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing3_6 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing3_7 DT3 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_0 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_1 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_2 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_3 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_4 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_5 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_6 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_7 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_8 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_9 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_10 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_11 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_12 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_13 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_14 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing4_15 DT4 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_0 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_1 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_2 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_3 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_4 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_5 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_6 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_7 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_8 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_9 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_10 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_11 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_12 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_13 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_14 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_15 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_16 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_17 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_18 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_19 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_20 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_21 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_22 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_23 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_24 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_25 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_26 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_27 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_28 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_29 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_30 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
-xfing5_31 DT5 VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+* trim segments of 1 to 32 units, each switched onto VG or held off at VSS
+* unit: 2 x 0.86u/24u over 2 x 0.86u/24u, joined at its own mid node
+xfing0_0_0 DT0 VG xfing0_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing0_0_1 DT0 VG xfing0_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing0_0_2 xfing0_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing0_0_3 xfing0_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_0_0 DT1 VG xfing1_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_0_1 DT1 VG xfing1_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_0_2 xfing1_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_0_3 xfing1_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_1_0 DT1 VG xfing1_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_1_1 DT1 VG xfing1_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_1_2 xfing1_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing1_1_3 xfing1_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_0_0 DT2 VG xfing2_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_0_1 DT2 VG xfing2_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_0_2 xfing2_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_0_3 xfing2_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_1_0 DT2 VG xfing2_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_1_1 DT2 VG xfing2_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_1_2 xfing2_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_1_3 xfing2_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_2_0 DT2 VG xfing2_2_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_2_1 DT2 VG xfing2_2_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_2_2 xfing2_2_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_2_3 xfing2_2_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_3_0 DT2 VG xfing2_3_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_3_1 DT2 VG xfing2_3_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_3_2 xfing2_3_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing2_3_3 xfing2_3_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_0_0 DT3 VG xfing3_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_0_1 DT3 VG xfing3_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_0_2 xfing3_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_0_3 xfing3_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_1_0 DT3 VG xfing3_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_1_1 DT3 VG xfing3_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_1_2 xfing3_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_1_3 xfing3_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_2_0 DT3 VG xfing3_2_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_2_1 DT3 VG xfing3_2_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_2_2 xfing3_2_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_2_3 xfing3_2_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_3_0 DT3 VG xfing3_3_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_3_1 DT3 VG xfing3_3_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_3_2 xfing3_3_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_3_3 xfing3_3_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_4_0 DT3 VG xfing3_4_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_4_1 DT3 VG xfing3_4_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_4_2 xfing3_4_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_4_3 xfing3_4_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_5_0 DT3 VG xfing3_5_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_5_1 DT3 VG xfing3_5_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_5_2 xfing3_5_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_5_3 xfing3_5_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_6_0 DT3 VG xfing3_6_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_6_1 DT3 VG xfing3_6_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_6_2 xfing3_6_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_6_3 xfing3_6_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_7_0 DT3 VG xfing3_7_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_7_1 DT3 VG xfing3_7_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_7_2 xfing3_7_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing3_7_3 xfing3_7_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_0_0 DT4 VG xfing4_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_0_1 DT4 VG xfing4_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_0_2 xfing4_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_0_3 xfing4_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_1_0 DT4 VG xfing4_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_1_1 DT4 VG xfing4_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_1_2 xfing4_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_1_3 xfing4_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_2_0 DT4 VG xfing4_2_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_2_1 DT4 VG xfing4_2_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_2_2 xfing4_2_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_2_3 xfing4_2_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_3_0 DT4 VG xfing4_3_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_3_1 DT4 VG xfing4_3_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_3_2 xfing4_3_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_3_3 xfing4_3_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_4_0 DT4 VG xfing4_4_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_4_1 DT4 VG xfing4_4_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_4_2 xfing4_4_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_4_3 xfing4_4_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_5_0 DT4 VG xfing4_5_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_5_1 DT4 VG xfing4_5_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_5_2 xfing4_5_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_5_3 xfing4_5_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_6_0 DT4 VG xfing4_6_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_6_1 DT4 VG xfing4_6_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_6_2 xfing4_6_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_6_3 xfing4_6_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_7_0 DT4 VG xfing4_7_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_7_1 DT4 VG xfing4_7_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_7_2 xfing4_7_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_7_3 xfing4_7_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_8_0 DT4 VG xfing4_8_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_8_1 DT4 VG xfing4_8_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_8_2 xfing4_8_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_8_3 xfing4_8_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_9_0 DT4 VG xfing4_9_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_9_1 DT4 VG xfing4_9_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_9_2 xfing4_9_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_9_3 xfing4_9_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_10_0 DT4 VG xfing4_10_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_10_1 DT4 VG xfing4_10_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_10_2 xfing4_10_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_10_3 xfing4_10_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_11_0 DT4 VG xfing4_11_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_11_1 DT4 VG xfing4_11_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_11_2 xfing4_11_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_11_3 xfing4_11_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_12_0 DT4 VG xfing4_12_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_12_1 DT4 VG xfing4_12_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_12_2 xfing4_12_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_12_3 xfing4_12_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_13_0 DT4 VG xfing4_13_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_13_1 DT4 VG xfing4_13_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_13_2 xfing4_13_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_13_3 xfing4_13_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_14_0 DT4 VG xfing4_14_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_14_1 DT4 VG xfing4_14_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_14_2 xfing4_14_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_14_3 xfing4_14_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_15_0 DT4 VG xfing4_15_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_15_1 DT4 VG xfing4_15_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_15_2 xfing4_15_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing4_15_3 xfing4_15_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_0_0 DT5 VG xfing5_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_0_1 DT5 VG xfing5_0_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_0_2 xfing5_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_0_3 xfing5_0_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_1_0 DT5 VG xfing5_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_1_1 DT5 VG xfing5_1_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_1_2 xfing5_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_1_3 xfing5_1_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_2_0 DT5 VG xfing5_2_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_2_1 DT5 VG xfing5_2_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_2_2 xfing5_2_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_2_3 xfing5_2_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_3_0 DT5 VG xfing5_3_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_3_1 DT5 VG xfing5_3_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_3_2 xfing5_3_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_3_3 xfing5_3_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_4_0 DT5 VG xfing5_4_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_4_1 DT5 VG xfing5_4_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_4_2 xfing5_4_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_4_3 xfing5_4_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_5_0 DT5 VG xfing5_5_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_5_1 DT5 VG xfing5_5_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_5_2 xfing5_5_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_5_3 xfing5_5_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_6_0 DT5 VG xfing5_6_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_6_1 DT5 VG xfing5_6_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_6_2 xfing5_6_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_6_3 xfing5_6_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_7_0 DT5 VG xfing5_7_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_7_1 DT5 VG xfing5_7_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_7_2 xfing5_7_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_7_3 xfing5_7_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_8_0 DT5 VG xfing5_8_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_8_1 DT5 VG xfing5_8_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_8_2 xfing5_8_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_8_3 xfing5_8_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_9_0 DT5 VG xfing5_9_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_9_1 DT5 VG xfing5_9_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_9_2 xfing5_9_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_9_3 xfing5_9_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_10_0 DT5 VG xfing5_10_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_10_1 DT5 VG xfing5_10_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_10_2 xfing5_10_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_10_3 xfing5_10_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_11_0 DT5 VG xfing5_11_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_11_1 DT5 VG xfing5_11_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_11_2 xfing5_11_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_11_3 xfing5_11_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_12_0 DT5 VG xfing5_12_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_12_1 DT5 VG xfing5_12_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_12_2 xfing5_12_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_12_3 xfing5_12_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_13_0 DT5 VG xfing5_13_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_13_1 DT5 VG xfing5_13_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_13_2 xfing5_13_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_13_3 xfing5_13_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_14_0 DT5 VG xfing5_14_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_14_1 DT5 VG xfing5_14_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_14_2 xfing5_14_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_14_3 xfing5_14_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_15_0 DT5 VG xfing5_15_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_15_1 DT5 VG xfing5_15_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_15_2 xfing5_15_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_15_3 xfing5_15_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_16_0 DT5 VG xfing5_16_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_16_1 DT5 VG xfing5_16_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_16_2 xfing5_16_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_16_3 xfing5_16_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_17_0 DT5 VG xfing5_17_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_17_1 DT5 VG xfing5_17_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_17_2 xfing5_17_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_17_3 xfing5_17_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_18_0 DT5 VG xfing5_18_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_18_1 DT5 VG xfing5_18_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_18_2 xfing5_18_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_18_3 xfing5_18_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_19_0 DT5 VG xfing5_19_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_19_1 DT5 VG xfing5_19_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_19_2 xfing5_19_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_19_3 xfing5_19_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_20_0 DT5 VG xfing5_20_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_20_1 DT5 VG xfing5_20_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_20_2 xfing5_20_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_20_3 xfing5_20_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_21_0 DT5 VG xfing5_21_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_21_1 DT5 VG xfing5_21_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_21_2 xfing5_21_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_21_3 xfing5_21_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_22_0 DT5 VG xfing5_22_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_22_1 DT5 VG xfing5_22_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_22_2 xfing5_22_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_22_3 xfing5_22_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_23_0 DT5 VG xfing5_23_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_23_1 DT5 VG xfing5_23_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_23_2 xfing5_23_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_23_3 xfing5_23_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_24_0 DT5 VG xfing5_24_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_24_1 DT5 VG xfing5_24_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_24_2 xfing5_24_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_24_3 xfing5_24_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_25_0 DT5 VG xfing5_25_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_25_1 DT5 VG xfing5_25_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_25_2 xfing5_25_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_25_3 xfing5_25_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_26_0 DT5 VG xfing5_26_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_26_1 DT5 VG xfing5_26_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_26_2 xfing5_26_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_26_3 xfing5_26_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_27_0 DT5 VG xfing5_27_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_27_1 DT5 VG xfing5_27_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_27_2 xfing5_27_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_27_3 xfing5_27_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_28_0 DT5 VG xfing5_28_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_28_1 DT5 VG xfing5_28_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_28_2 xfing5_28_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_28_3 xfing5_28_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_29_0 DT5 VG xfing5_29_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_29_1 DT5 VG xfing5_29_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_29_2 xfing5_29_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_29_3 xfing5_29_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_30_0 DT5 VG xfing5_30_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_30_1 DT5 VG xfing5_30_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_30_2 xfing5_30_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_30_3 xfing5_30_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_31_0 DT5 VG xfing5_31_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_31_1 DT5 VG xfing5_31_mid VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_31_2 xfing5_31_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
+xfing5_31_3 xfing5_31_mid VG VSS VSS sg13_hv_nmos w=0.86u l=24u ng=1 m=1
 
 * on switches: at most 4.3 uA, a few mV across them
 xsw0 VG TRIM0 DT0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1

@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. layout pex_netlist.tcl]
 
 # A flat extraction as Magic writes it: 32 coarse cells on unlabelled nets (a_CODE_INDEX#), in snake order
-# on the row and column lines, with a shorted dummy and two capacitors
+# on the row and column lines, six trim segments, a shorted dummy and two capacitors
 proc cell_devices {code} {
     set row [expr {$code / 8}]
     set column [expr {$row % 2 == 0 ? $code % 8 : 7 - $code % 8}]
@@ -22,6 +22,23 @@ proc cell_devices {code} {
         "$du $enc $midc VSS $n" "$midf $enf NF VSS $n" "$midf $enf $du VSS $n" "$du VG VSS VSS $n"]
 }
 
+# trim switches, clamps and units as Magic extracts them: merged pairs over a mid node, Magic's own net names
+proc trim_devices {{units_of_segment5 32}} {
+    set devices {}
+    for {set segment 0} {$segment < 6} {incr segment} {
+        set drain a_9${segment}_9#
+        lappend devices [list Xsw$segment $drain TRIM$segment VG VSS sg13_hv_nmos]
+        lappend devices [list Xoff$segment $drain TRIMB$segment VSS VSS sg13_hv_nmos]
+        set units [expr {$segment == 5 ? $units_of_segment5 : 1 << $segment}]
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set mid a_9${segment}_[expr {100 + $unit}]#
+            lappend devices [list Xu${segment}_$unit $drain VG $mid VSS sg13_hv_nmos]
+            lappend devices [list Xl${segment}_$unit VSS VG $mid VSS sg13_hv_nmos]
+        }
+    }
+    return $devices
+}
+
 proc write_extraction {path {extra {}}} {
     set fh [open $path w]
     puts $fh "* extraction"
@@ -31,6 +48,7 @@ proc write_extraction {path {extra {}}} {
         foreach device [cell_devices $code] { puts $fh "X$i $device w=1u l=0.45u"; incr i }
     }
     foreach device $extra { puts $fh "X$i $device w=1u l=0.45u"; incr i }
+    foreach device [trim_devices] { puts $fh "[lindex $device 0] [lrange $device 1 end] w=0.86u l=24u M=2" }
     puts $fh "X$i VSS VSS VSS VSS sg13_hv_nmos w=0.86u l=24u"
     puts $fh "C0 VG VSS 12.5f"
     puts $fh "C1 NC a_3_4# 0"
@@ -66,7 +84,7 @@ test pex-counts {every device is kept but the shorted dummy} -body {
     write_extraction $extracted
     write_schematic $schematic $ports
     pex::write $extracted $schematic igl_coarse_array $output
-} -result {608 1}
+} -result {746 1}
 
 test pex-cell-names {a cell's nets take the schematic's names, found from its row and column in snake order} -body {
     write_extraction $extracted
@@ -76,6 +94,26 @@ test pex-cell-names {a cell's nets take the schematic's names, found from its ro
     list [lrange [line_with $text {^X228 }] 1 4] [lrange [line_with $text {^X12 }] 1 4] \
         [lrange [line_with $text {^X160 }] 1 4]
 } -result {{xcell12_selb ROW1 VDDA VDDA} {CHAIN0 xcell0_enc VSS VSS} {xcell8_np1 CHAIN7 VDDA VDDA}}
+
+test pex-trim-names {segment drains and unit mid nodes get the schematic's names} -body {
+    set names [pex::trim_names [pex::devices [trim_devices]]]
+    list [dict size $names] [dict get $names a_90_9#] [dict get $names a_95_9#] [dict get $names a_90_100#] \
+        [dict get $names a_93_107#] [dict get $names a_95_131#]
+} -result {69 DT0 DT5 xfing0_0_mid xfing3_7_mid xfing5_31_mid}
+
+test pex-trim-count {a segment with a unit missing fails} -body {
+    catch {pex::trim_names [pex::devices [trim_devices 31]]} message
+    set message
+} -result {segment 5: 31 trim units, not 32}
+
+test pex-trim-written {the trim units reach the output on their schematic nets} -body {
+    write_extraction $extracted
+    write_schematic $schematic $ports
+    pex::write $extracted $schematic igl_coarse_array $output
+    set text [read_output]
+    list [lrange [line_with $text {^Xu5_31 }] 1 4] [lrange [line_with $text {^Xl0_0 }] 1 4] \
+        [lrange [line_with $text {^Xoff3 }] 1 4]
+} -result {{DT5 VG xfing5_31_mid VSS} {VSS VG xfing0_0_mid VSS} {DT3 TRIMB3 VSS VSS}}
 
 test pex-no-magic-names {no unlabelled net keeps Magic's name, and zero capacitors are dropped} -body {
     write_extraction $extracted
@@ -87,10 +125,10 @@ test pex-no-magic-names {no unlabelled net keeps Magic's name, and zero capacito
 
 test pex-port-unused {a port that reaches no device fails} -body {
     write_extraction $extracted
-    write_schematic $schematic [concat $ports TRIM0]
+    write_schematic $schematic [concat $ports VREF]
     catch {pex::write $extracted $schematic igl_coarse_array $output} message
     set message
-} -result {port TRIM0 reaches no device}
+} -result {port VREF reaches no device}
 
 test pex-ambiguous-cell {a second select device on a cell's row and column fails instead of guessing} -body {
     write_extraction $extracted [list "a_9_99# ROW1 VDDA VDDA sg13_hv_pmos" "a_9_99# COL6 VDDA VDDA sg13_hv_pmos"]

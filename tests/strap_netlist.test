@@ -28,10 +28,10 @@ test straps-cells {each cell reaches the straps at its own nodes, and PREV stays
     list $status [line_of $text xcell0] [line_of $text xcell1]
 } -result {0 {xcell0 VDDA VSS_u0 VG_u0 NC_u0 NF_u0 ROW0 COL0 VSS CHAIN0 igl_coarse_cell} {xcell1 VDDA VSS_u1 VG_u1 NC_u1 NF_u1 ROW0 COL1 CHAIN0 CHAIN1 igl_coarse_cell}}
 
-test straps-devices {the reference and the trim devices keep their bulk on the port} -body {
+test straps-devices {the reference and the trim devices keep their bulk on the port, and a trim unit its mid node} -body {
     lassign [run_script [file join $cases strap_report.txt]] status text
-    lmap name {xrefq0 xfing0_0 xsw0 xoff0} { lrange [line_of $text $name] 1 4 }
-} -result {{VG_q0 VG_q0 VSS_q0 VSS} {DT0 VG_m VSS_m VSS} {VG_m TRIM0 DT0 VSS} {DT0 TRIMB0 VSS_m VSS}}
+    lmap name {xrefq0 xfing0_0_0 xfing0_0_2 xsw0 xoff0} { lrange [line_of $text $name] 1 4 }
+} -result {{VG_q0 VG_q0 VSS_q0 VSS} {DT0 VG_m xfing0_0_mid VSS} {xfing0_0_mid VG_m VSS_m VSS} {VG_m TRIM0 DT0 VSS} {DT0 TRIMB0 VSS_m VSS}}
 
 test straps-resistors {one resistor a segment, with the report's value, inside the subcircuit} -body {
     lassign [run_script [file join $cases strap_report.txt]] status text
