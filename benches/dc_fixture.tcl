@@ -4,7 +4,7 @@
 namespace eval fixture {
     variable knob [dict create tmax 20e-6 dwell 40e-6 ramp 10e-9 segments 10 stage 1e-9 tail 100e-9 \
         mode_ramp 1e-6 mode_segments 4 calibrate_segments 10 trial 10e-6 pin_ramp 4e-6 pin_segments 5 \
-        search_tmax 200e-9 search_trtol 7 measure_trtol 1000]
+        search_tmax 50e-9 search_trtol 7 measure_trtol 1000]
     variable lines
     variable clock
     variable time
@@ -365,10 +365,9 @@ proc fixture::write {channel bench} {
     }
 
     # The comparator flips at a time the bench cannot know, and a time step across a flip fails Newton, after
-    # which ngspice retries from the failed iterate and the run dies. So the search holds every step to 200 ns
-    # and keeps ngspice's step control (trtol 7), which shortens the steps while NOUT and the comparator move;
-    # at trtol 20 a fast run died at a flip. The measuring run steers its steps with breakpoints alone and grows
-    # them freely in each dwell.
+    # which ngspice retries from the failed iterate and the run dies. So the search holds every step to 50 ns
+    # (ngspice's step control on top); with 200 ns two of 60 runs died in the search at IBIAS. The measuring run
+    # steers its steps with breakpoints alone and grows them freely in each dwell.
     puts $channel "\n.control"
     puts $channel "option num_threads=1 noinit"
     puts $channel "save v(done_search) v(hold0) v(hold1) v(hold2) v(hold3) v(hold4) v(hold5) v(trim_fixed)"

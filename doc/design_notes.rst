@@ -410,7 +410,7 @@ move costs about 18 points, a pin ramp about 21 and a dwell after a ramp about 1
 cannot go much below 16,000 to 20,000 iterations at 8 to 9 ms each. Two knobs of benches/dc_fixture.tcl were
 were tried, each checked against the same runs with the old knobs (three corners, two mismatch seeds each at
 slow and fast, fsvout at 0 and 85 C, leak at fast, array with single trim fingers). The table has both knobs
-changed, and only the first of them is kept:
+changed. Neither survived the four-finger trim array, so the deck runs with its old knobs:
 
 .. list-table::
    :header-rows: 1
@@ -443,9 +443,11 @@ changed, and only the first of them is kept:
 Every TRIM is unchanged and every printed figure agrees within 0.005 LSB and 0.00001 %. Single settled points
 moved by at most 0.04 nA. The changes and what was tried beside them:
 
-- The search's step cap went from 50 to 200 ns with trtol 7 kept, which took the search from 73 to 96 s down to
-  35 to 58 s. The comparator flips at the same times and NOUT at each trial's end agrees to six digits. A 500 ns
-  cap saved only 330 more iterations at typical, and trtol 20 with it died at fast at a comparator flip.
+- A search step cap of 200 ns instead of 50 ns, with trtol 7 kept, took the search from 73 to 96 s down to 35
+  to 58 s in those runs, with the comparator flipping at the same times. A 500 ns cap saved only 330 more
+  iterations at typical, and trtol 20 with it died at fast at a comparator flip. In the 60 runs of CI on the
+  four-finger trim array, two died in the search with the 200 ns cap (fast sample 14 at 49 us and slow sample 3
+  at 61 us, time step too small at IBIAS), so the cap is back at 50 ns.
 - A coarse step cut into 5 segments of 2 ns instead of 10 passed those runs and saved 600 to 4,000 iterations.
   Three segments died at fast (288 to 287, 3.3 ns each) and at a slow seed (768 to 767, 2 ns each), and three in
   the calibration's S_REL and comparator enable died at the comparator's power-up. Once the trim units had four
@@ -460,4 +462,4 @@ moved by at most 0.04 nA. The changes and what was tried beside them:
 
 The four-finger trim units then added 120 devices to the extracted array (875), which costs about as much again:
 dc at slow, seed 0, took 77 + 307 s and 87 + 295 s for its two transients with the old knobs, on a loaded
-machine. The 150 s aim is out of reach with these knobs, and the budget is listed as missed.
+machine. The 240 s budget is missed, and the 150 s aim is out of reach with these knobs.
