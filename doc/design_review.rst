@@ -270,8 +270,7 @@ named. Each row gives the failing case as measured, the fix, and the run that no
        four such fingers, two in parallel over two in parallel, because a single finger's sigma of about 1.3 %
        put the 31 to 32 step outside 0.7 to 1.3 steps (0.690 to 1.390 over 40 samples).
      - trim_array on the extracted array, slow and fast, 20 samples each (the array's rows trim_step_max at most
-       1.3 and trim_step_min at least 0.7): 1.007 to 1.098 and 0.936 to 0.996 in a hand run of the array's
-       configuration; CI repeats it.
+       1.3 and trim_step_min at least 0.7): 1.007 to 1.098 and 0.936 to 0.996 in CI.
    * - R5
      - The trim codes that calibration needs spanned 56 of 64, and one slow seed in 20 saturated at 0.
      - serious

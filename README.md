@@ -26,36 +26,41 @@ comparator, then releases the pin.
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted
-layout. Nothing has been extracted yet: the coarse array is not drawn.
+Every figure names the run that made it and whether it comes from the schematic or the extracted array. "CI"
+is `signoff run` in `.ci/run` on a clean clone of this commit: dc runs 20 mismatch samples at each of the three
+corners (slow: ss, 3.0 V, 0 C, IBIAS 0.8; typical; fast: ff, 3.6 V, 85 C, IBIAS 1.2), and the coarse array is the
+extracted one (our capacitance extraction of the drawn array, `layout/extract.tcl`) wherever the row says so.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| function_typical: full-scale error after the circuit's own calibration | 1.5 % | -0.35 % (TRIM 28) | whole, typical, signoff run | schematic with logic in d_cosim |
-| function: the same at every corner | 1.5 % | -0.35 / +0.17 / -0.27 % at typical / slow / fast (TRIM 28 / 2 / 53) | whole, three corners, signoff run | schematic with logic in d_cosim |
-| cal_cycles: RST_N rising to DONE | 100 cycles | 78 at every corner | whole, three corners | schematic with logic |
-| supply_current: VDDA, VDDD and IBIAS after calibration | 80 uA | 42.2 uA (slow 34.6, fast 49.9) | whole, typical | schematic |
-| settling (stretch): 0 to 1023 into 20 kOhm and 5 pF | 20 us | 3.7 / 4.4 / 3.4 us | whole, three corners | schematic |
-| oa1_phase_margin | 45 deg | 62.6 / 66.5 / 58.7 deg | stab_oa1, typical / slow / fast | schematic, block bench |
-| oa2_phase_margin | 45 deg | 65.9 / 69.1 / 62.8 deg | stab_oa2, typical / slow / fast | schematic, block bench |
-| oa3_phase_margin | 45 deg | 88.3 / 85.1 / 61.6 deg | stab_oa3, typical / slow / fast | schematic, block bench |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (Icarus) | RTL around the model |
-| flow_violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 797.7 ns, 0.118 ns | flow (ORFS, slow and fast, 5 % derate) | routed netlist |
-| dnl_coarse, inl_coarse, fs_error, fs_vs_vout, zero_leakage | see the specification | no figure yet | dnl, cal, fsvout, leak | listed in signoff/pending |
+| function_typical: full-scale error after the circuit's own calibration | 1.5 % | -0.005 % (TRIM 31) | whole, typical, CI | schematic blocks, logic in d_cosim |
+| function: the same at every corner | 1.5 % | -0.005 / -0.57 / +0.03 % at typical / slow / fast (TRIM 31 / 8 / 55) | whole, three corners, CI | schematic blocks, logic in d_cosim |
+| cal_cycles: RST_N rising to DONE | 100 cycles | 84 at every corner | whole, three corners, CI | schematic blocks, logic in d_cosim |
+| supply_current: VDDA, VDDD and IBIAS after calibration | 80 uA | 42.6 uA | whole, typical, CI | schematic blocks |
+| settling (stretch): 0 to 1023 into 20 kOhm and 5 pF | 20 us | 5.5 / 6.6 / 4.8 us | whole, three corners, CI | schematic blocks |
+| dnl_coarse: DNL at the 31 coarse transitions, pin at 0.9 and 2.6 V | 0.5 LSB | 0.140 LSB worst (0.129 typical, 0.089 fast) | dc, 3 corners x 20 samples, CI | extracted array |
+| inl_coarse | 2 LSB | 1.29 LSB worst (1.27 typical, 1.22 fast) | dc, 3 corners x 20 samples, CI | extracted array |
+| fs_error: full-scale error after the trim search | 1.5 % | 0.64 % worst (0.51 typical and fast) | dc, 3 corners x 20 samples, CI | extracted array |
+| fs_error_untrimmed (printed) | none | -22.6 to -21.0 % at slow (TRIM 5 to 7), -2.9 to -1.1 % at typical (TRIM 29 to 31), +17.2 to +19.2 % at fast (TRIM 53 to 55) | dc, 3 corners x 20 samples, CI | extracted array |
+| fs_vs_vout: full-scale change from 0.9 to 2.6 V | 1 LSB | 0.138 LSB at 0 C, 0.067 LSB at 85 C | fsvout, slow, CI | extracted array |
+| zero_leakage: pin current at code 0 | 12 nA | 2.16 nA | leak, fast, CI | extracted array |
+| vdda_without_vddd (the project's own row) | 80 uA | 30.5 / 38.0 / 45.5 uA at slow / typical / fast | vddd_off, CI | schematic blocks |
+| trim_step_max, trim_step_min (the array's own rows) | 1.3, 0.7 steps | 1.007 to 1.098, 0.936 to 0.996 | trim_array, slow and fast x 20 samples, CI | extracted array |
+| oa1, oa2, oa3 phase margin | 45 deg | 58.7, 62.8 and 61.6 deg worst, at fast | stab_oa1 to stab_oa3, CI | schematic, block bench |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (Icarus), CI | RTL around the model |
+| flow_violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 797.7 ns, 0.113 ns | flow (ORFS, slow and fast, 5 % derate), CI | routed netlist |
+| array DRC and LVS | clean, matched | clean, matched | signoff run of the array, CI | drawn array |
 | model_agreement, inl_model (stretch) | 0.5 LSB, 1 LSB | no figure yet | model bench not registered | listed in signoff/pending |
 
-Block figures from the cells' own benches (blk_ls, blk_outsw and comp, hand-run at the three corners while the
-blocks were designed, not part of `signoff run`): the comparator decides a 0.05 % residual in 2.5 to 3.8 us after
-a 25 % step with 2 pF on IREF, its trip lies within 0.007 % of IREF / (1 + d), and the mirror ratio sigma is 0.05 to
-0.057 % from the device areas. S_REL measures 237 to 580 Ohm over 0.9 to 2.6 V. The shifter switches in 1.3 to 6.8
-ns into 0.5 pF, also at VDDD 1.08 V against VDDA 3.6 V, and powers up with its output below 3.1 mV with VDDD absent.
+The block benches (blk_ls, blk_outsw and comp) are not part of `signoff run`, because no row uses them, and run at
+the crossings of the operating ranges (`make crossings`, recorded in doc/design_notes.rst): the comparator decides
+a 0.05 % residual within 4.34 us after a 25 % step with 2 pF on IREF, with its trip within 0.007 % of
+IREF / (1 + d), S_REL measures at most 665 ohm over 0.9 to 2.6 V, and the shifter switches within 8.6 ns and
+powers up with its output below 3.2 mV without VDDD.
 
-The whole-bench figures come from the three whole runs of the first full `signoff run` (23 minutes each on
-8 shared cores). That run's post script stopped on a missing run-time line, so the figures were computed by
-`meas/whole.tcl` from the same runs' data after that line was fixed. The walk's worst error against the endpoint
-line was 0.05 LSB, and the sourced charge at release and after a second reset was 0.014 to 0.016 pC and 0.011 to
-0.058 pC. The pin shows narrow switching spikes at release (about 460 uA peak at typical) and at code changes (up
-to about 100 uA), which no row judges yet.
+Runs outside CI, each a make target: `make dc-straps` adds the layout's strap resistances (DNL moves by at most
+0.005 LSB), `make whole-pin-held` holds the pin near 0.9 V through 1 kOhm (0.27 pC at most sourced at release),
+and `make whole-late-vddd` brings VDDA up 50 us before VDDD.
 
 The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
