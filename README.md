@@ -27,7 +27,8 @@ comparator, then releases the pin.
 ## Results
 
 Every figure names the run that made it and whether it comes from the schematic or the extracted array. "CI"
-is `signoff run` in `.ci/run` on a clean clone of this commit: dc runs 20 mismatch samples at each of the three
+is `signoff run` in `.ci/run` on a clean clone of these sources, run before this table and the pending list were
+written: dc runs 20 mismatch samples at each of the three
 corners (slow: ss, 3.0 V, 0 C, IBIAS 0.8; typical; fast: ff, 3.6 V, 85 C, IBIAS 1.2), and the coarse array is the
 extracted one (our capacitance extraction of the drawn array, `layout/extract.tcl`) wherever the row says so.
 
