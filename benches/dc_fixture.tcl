@@ -2,9 +2,9 @@
 # Body of the DC benches (dc, fsvout, leak): igl_dac's control lines, pin and trim search, as two transients
 
 namespace eval fixture {
-    variable knob [dict create tmax 20e-6 dwell 40e-6 ramp 10e-9 segments 10 stage 1e-9 tail 100e-9 \
-        mode_ramp 1e-6 mode_segments 4 calibrate_segments 10 trial 10e-6 pin_ramp 4e-6 pin_segments 5 \
-        search_tmax 50e-9 search_trtol 7 measure_trtol 1000]
+    variable knob [dict create tmax 20e-6 dwell 40e-6 ramp 10e-9 segments 10 tail 100e-9 \
+        mode_ramp 1e-6 mode_segments 4 trial 10e-6 pin_ramp 4e-6 pin_segments 5 search_tmax 50e-9 search_trtol 7 \
+        measure_trtol 1000]
     variable lines
     variable clock
     variable time
@@ -129,8 +129,7 @@ proc fixture::step {changes {segments {}}} {
 # Calibration state, entered with the pin at 2.6 V and code 1023. HOLD joins NDUM to NOUT and OA3 stops while
 # the pin still holds both, then S_CAL closes and S_REL opens, so the summing diode takes NOUT over from the pin.
 # Opening S_REL first would let full scale drain NOUT to ground, closing S_CAL at 0.9 V would let the diode source
-# milliamperes into the pin, and OA3 left running would slew NDUM behind NOUT. S_REL and the comparator's
-# enable keep ten segments each, because a slow run died in the comparator's power-up with three.
+# milliamperes into the pin, and OA3 left running would slew NDUM behind NOUT.
 proc fixture::calibrate {} {
     step {PINA 2.6}
     dwell 10e-6
@@ -138,9 +137,9 @@ proc fixture::calibrate {} {
     dwell 1e-6
     step {CAL_EN_H 1}
     dwell 1e-6
-    step {REL_H 0} [knob calibrate_segments]
+    step {REL_H 0} [knob segments]
     dwell 1e-6
-    step {CMP_EN_H 1} [knob calibrate_segments]
+    step {CMP_EN_H 1} [knob segments]
 }
 
 # The SAR, MSB first: set the trial bit, let the array and the comparator settle for ten clock cycles as
@@ -165,7 +164,6 @@ proc fixture::search {} {
 # cell (the lower cell's select turning on as the code falls, the old one turning off as it rises) or a trim
 # segment is cut into short segments, because a time step across a cell's logic flipping fails Newton and the
 # transient does not recover; Newton takes the other stages, 31 fine lines at once among them, in one step.
-# Ten segments are kept: with five, a slow seed of the four-finger trim array died later in its run (703 to 672).
 # The dwell flag drops in the first segment and rises in the last; the tags change in the first.
 proc fixture::move {code phase {trim {}}} {
     variable current
@@ -186,7 +184,7 @@ proc fixture::move {code phase {trim {}}} {
     }
     set trimmed [expr {$trim ne {}}]
     if {$trimmed} { lappend middle TRIMSEL $trim }
-    set short [knob stage]
+    set short [expr {[knob ramp] / [knob segments]}]
     set stages {}
     foreach {names event} [list $on [expr {$after < $before}] $middle $trimmed $off [expr {$after > $before}]] {
         if {[llength $names] == 0} continue
