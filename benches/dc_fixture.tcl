@@ -4,7 +4,7 @@
 namespace eval fixture {
     variable knob [dict create tmax 20e-6 dwell 40e-6 ramp 10e-9 segments 10 tail 100e-9 \
         mode_ramp 1e-6 mode_segments 4 trial 10e-6 pin_ramp 4e-6 pin_segments 5 search_tmax 50e-9 search_trtol 7 \
-        measure_trtol 1000]
+        measure_trtol 1000 event_tail {50e-9 100e-9 200e-9 400e-9 800e-9 1600e-9}]
     variable lines
     variable clock
     variable time
@@ -164,6 +164,9 @@ proc fixture::search {} {
 # cell (the lower cell's select turning on as the code falls, the old one turning off as it rises) or a trim
 # segment is cut into short segments, because a time step across a cell's logic flipping fails Newton and the
 # transient does not recover; Newton takes the other stages, 31 fine lines at once among them, in one step.
+# A move that changes the coarse code ends in six quiet segments of 50 ns to 1.6 us, so the steps grow again in
+# stages while OA3 recovers from the fine current leaving NDUM: at ff with IBIAS 0.8 its first stage swings to
+# within 0.13 V of VDDA there, and with a single 100 ns tail both samples died about 0.2 us after such a move.
 # The dwell flag drops in the first segment and rises in the last; the tags change in the first.
 proc fixture::move {code phase {trim {}}} {
     variable current
@@ -195,7 +198,11 @@ proc fixture::move {code phase {trim {}}} {
         }
     }
     if {[llength $stages] == 0} { lappend stages [list 1 $short {}] }
-    lappend stages [list 1 [knob tail] {}]
+    if {$after != $before} {
+        foreach length [knob event_tail] { lappend stages [list 1 $length {}] }
+    } else {
+        lappend stages [list 1 [knob tail] {}]
+    }
     set ends {}
     set changes {}
     set start 0.0

@@ -27,19 +27,24 @@ rcol5 sel_lo COL5 200
 rcol6 sel_lo COL6 200
 rcol7 sel_lo COL7 200
 
-* TRIM follows a Gray code of the sweep index, so each point switches one segment: a binary count, which switches
-* several at each carry, took 22,226 Newton iterations at slow where this takes 13,772. The sweep starts with a
-* second point at TRIM 0: where the cold start needs ngspice's fallbacks its solution can be a little off, and
-* the repeated point converges from it by Newton alone.
+* TRIM follows a Gray code of the sweep index, so each code switches one segment: a binary count, which switches
+* several at each carry, took 22,226 Newton iterations at slow where this takes 13,772. Between two codes the
+* switching segment's lines ramp in eight sweep points, so Newton starts each point near its answer: at fast
+* sample 1 that took 3,958 iterations against 10,059 in one jump, with the printed figures within 1e-5. At slow
+* each point takes about 200 iterations either way. The sweep starts with a second stretch at TRIM 0: where the
+* cold start needs ngspice's fallbacks its solution can be a little off, and the repeated points converge from it
+* by Newton alone. Only the points at whole codes are measured.
 vtrim tidx 0 0
 .func bit(x, w) {floor(max(x, 0) / w + 0.001) - 2 * floor(max(x, 0) / (2 * w) + 0.001)}
 .func gray(x, w) {abs(bit(x, w) - bit(x, 2 * w))}
-btrim0 t0 0 v = {vdd} * gray(v(tidx), 1)
-btrim1 t1 0 v = {vdd} * gray(v(tidx), 2)
-btrim2 t2 0 v = {vdd} * gray(v(tidx), 4)
-btrim3 t3 0 v = {vdd} * gray(v(tidx), 8)
-btrim4 t4 0 v = {vdd} * gray(v(tidx), 16)
-btrim5 t5 0 v = {vdd} * gray(v(tidx), 32)
+.func whole(x) {floor(x + 0.001)}
+.func grayramp(x, w) {gray(whole(x), w) + (x - whole(x)) * (gray(whole(x) + 1, w) - gray(whole(x), w))}
+btrim0 t0 0 v = {vdd} * grayramp(v(tidx), 1)
+btrim1 t1 0 v = {vdd} * grayramp(v(tidx), 2)
+btrim2 t2 0 v = {vdd} * grayramp(v(tidx), 4)
+btrim3 t3 0 v = {vdd} * grayramp(v(tidx), 8)
+btrim4 t4 0 v = {vdd} * grayramp(v(tidx), 16)
+btrim5 t5 0 v = {vdd} * grayramp(v(tidx), 32)
 btrimval trim_value 0 v = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5)) / {vdd}
 btrimb0 tb0 0 v = {vdd} - v(t0)
 btrimb1 tb1 0 v = {vdd} - v(t1)
@@ -72,21 +77,21 @@ x1 VDDA 0 VG NC NF ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
 option num_threads=1
 option klu
 save i(vncp) i(vnfp) v(VG) v(trim_value)
-dc vtrim -1 63 1
+dc vtrim -1 63 0.125
 rusage totiter
 
 * The reference width goes as 1/I, so its steps are taken on 1/I and scaled by their mean. A sweep that stopped
 * early prints no figure.
 let isum = i(vncp) + i(vnfp)
 let points = length(isum)
-if points = 65
-  let swept = isum[1,64]
-  let applied = v(trim_value)[1,64]
+if points = 513
+  let applied = v(trim_value)
   let itot = vector(64)
   let i = 0
   while i < 64
-    let code = floor(applied[i] + 0.5)
-    let itot[code] = swept[i]
+    let k = 8 * (i + 1)
+    let code = floor(applied[k] + 0.5)
+    let itot[code] = isum[k]
     let i = i + 1
   end
   let width = 1 / itot
@@ -102,7 +107,7 @@ if points = 65
   echo "fs_trim0_ua = $&fs_trim0_ua"
   echo "fs_trim63_ua = $&fs_trim63_ua"
 else
-  echo "trim_array: the sweep stopped after $&points of 65 points"
+  echo "trim_array: the sweep stopped after $&points of 513 points"
 end
 .endc
 

@@ -276,6 +276,9 @@ each against the sign-off deck:
   itl4 = 50 and a 100 ns maximum step it passed typical and slow and died at fast at 16 us.
 - ``set xtrtol`` did not help: ngspice lowers trtol to 1 whenever XSPICE devices are present, and overriding that
   died at 0.3 us.
+- A clock high for 50 ns of each microsecond, so that the falling edge comes while the steps are still short
+  (igl_ctrl uses rising edges only), took 18,145 and 18,176 points at slow and fast against 18,627 and 18,449 with
+  the 50 % clock, and died at typical at 19.2 us, 0.2 us after a rising edge. The falling edges are not the cost.
 
 The deck is therefore unchanged: a 50 % clock, the sparse solver and a 200 ns maximum step. It takes about
 15 minutes a corner.
@@ -359,7 +362,9 @@ devices, on the schematics and the extracted array. The corners are slow and col
 and hot at the lowest supplies (ff, 3.0 V, VDDD 1.08 V, 85 C), passives against transistors (ss with the fast
 resistors and capacitors, ff with the slow ones), IBIAS at 0.8 on the fast process and 1.2 on the slow one, slow
 and hot at high bias (the summing diode's least headroom) and sf at 0 C (the shifter's weakest pull-down against
-its strongest latch). Every block works at every crossing and no row is missed.
+its strongest latch). Every block works at every crossing and no row is missed. The figures below are from the
+run on the four-finger trim units and the sorted extraction (build/signoff/crossings-blocks); of the block
+benches only trim_array's figures changed from the first run.
 
 .. list-table::
    :header-rows: 1
@@ -386,16 +391,27 @@ its strongest latch). Every block works at every crossing and no row is missed.
      - 45.5 uA from VDDA with VDDD absent (limit 80 uA)
      - ff with the slow passives
    * - trim_array
-     - steps 0.996 to 1.001 nominal (no mismatch), full scale 32.4 to 83.4 uA over TRIM 63 to 0
+     - steps 0.996 to 1.004 nominal (no mismatch), full scale 32.1 to 83.4 uA over TRIM 63 to 0
      - every crossing
 
 The same target runs dc on mismatch samples 1 and 2 of seed 0 at the three crossings that move the trim and
-the summing diode most. Five of the six runs gave figures within every row: TRIM 54 to 56 with an untrimmed
-error of +17.8 to +19.2 % at ss with IBIAS 1.2 (cold and hot), and TRIM 8 at ff with IBIAS 0.8 (-20.2 %), so
-the search keeps at least seven codes at either end. DNL reached 0.044 LSB, INL 1.04 LSB and the full-scale
-error 0.61 %. The sixth, ff with IBIAS 0.8, sample 2, found TRIM 7 and then died in the measuring
-transient at 748 us (time step too small at IBIAS). That failure is listed and not mended yet. These runs
-used the single trim fingers and the dc knobs before the changes of "DC bench time".
+the summing diode most. In the first run of the target, on single trim fingers, ff with IBIAS 0.8 died in
+sample 2. Run again on the four-finger trim units with the sorted extraction, both ff samples with IBIAS 0.8
+died in the measuring transient, about 0.2 us after a move from 992 to 991 and from 864 to 863 at 2.6 V (time
+step too small, reported at IBIAS). Saving every node up to that point showed OA3 recovering from the fine
+current leaving NDUM: its first stage rose from 3.24 to 3.47 V against VDDA at 3.6 V and NDUM from 2.69 to
+2.76 V within 0.17 us, while the time steps had grown back to 80 to 160 ns. A measuring transient with trtol 50
+passed that sample with 8,219 points (trtol 7: 12,937) against about 5,900; a tail of four segments (100 ns to
+800 ns) after the move died later, at 581 us; six segments of 50 ns to 1.6 us passed. benches/dc_fixture.tcl now
+ends every move that changes the coarse code with those six segments. At typical, slow and fast, samples 1 and 2
+(build/signoff/tail6), that costs 12 % more points but 5 % more Newton iterations, TRIM is unchanged, INL moved by at
+most 0.0002 LSB and DNL by at most 0.014 LSB. At typical, sample 1, the only settled point that moved by more
+than 0.05 nA is code 31 at 2.6 V (0.67 nA), where the first coarse cell turns off and NC is left to the keeper:
+its 40 us dwell is not quite settled, and with the longer tail it settles for 3.15 us more. With the six-segment tail all six crossing runs
+(build/signoff/crossings-dc) gave figures within every row: TRIM 52 to 54 with an untrimmed error of +17.0 to
++18.4 % at ss with IBIAS 1.2 (cold and hot), and TRIM 7 to 8 at ff with IBIAS 0.8 (-20.7 to -21.3 %), so the
+search keeps at least seven codes at either end. DNL reached 0.133 LSB, INL 0.925 LSB and the full-scale error
+0.51 %.
 
 OA3's margin at ff with IBIAS 0.8 is the smallest in the design, 4.3 degrees above the limit. It is kept as it
 is because no sign-off corner reaches it, and it is the first thing to look at if the bias range widens. The
@@ -407,7 +423,7 @@ DC bench time
 After the merged extraction a dc run still took 257 to 322 s against its 240 s budget. Breakpoints set the cost:
 after each one ngspice cuts the step to a tenth of the gap and then at most doubles it, so a dwell after a code
 move costs about 18 points, a pin ramp about 21 and a dwell after a ramp about 12, and the measuring transient
-cannot go much below 16,000 to 20,000 iterations at 8 to 9 ms each. Two knobs of benches/dc_fixture.tcl were
+cannot go much below 16,000 to 20,000 iterations at 8 to 9 ms each. Two knobs of benches/dc_fixture.tcl
 were tried, each checked against the same runs with the old knobs (three corners, two mismatch seeds each at
 slow and fast, fsvout at 0 and 85 C, leak at fast, array with single trim fingers). The table has both knobs
 changed. Neither survived the four-finger trim array, so the deck runs with its old knobs:
@@ -463,3 +479,40 @@ moved by at most 0.04 nA. The changes and what was tried beside them:
 The four-finger trim units then added 120 devices to the extracted array (875), which costs about as much again:
 dc at slow, seed 0, took 77 + 307 s and 87 + 295 s for its two transients with the old knobs, on a loaded
 machine. The 240 s budget is missed, and the 150 s aim is out of reach with these knobs.
+
+Every death above was reported as "time step too small, trouble with node ibias", which first pointed at the
+bias input. It does not: ngspice names the first node, in equation order, that failed its convergence test,
+and IBIAS is the first top-level node that no source holds. Where a run dies the whole solution has gone
+astray. Two hand runs of the search with the 200 ns cap showed it: fast sample 14, which died in CI's run, passed
+with the bench's ideal 2 uA source and died at 49.27 us with a source that leaves compliance smoothly at VDDA
+(the whole bench's), 1.2 us into bit 2's trial, where the comparator flips. Slow sample 3 passed with both. A
+death is a time step across a fast event, the comparator's flip or a cell's logic, after which Newton fails and
+ngspice retries with an eighth of the step from the failed iterate: the kit's models are compiled Verilog-A
+(OSDI), which read their terminal voltages from the last iterate, so ngspice's predictor does not reach them.
+Which runs die therefore follows rounding, and the capacitors' order in the extracted netlist changed from
+build to build (see "Order of the extracted capacitors"). A setting is only kept once it has passed all of CI's
+60 dc runs.
+
+Order of the extracted capacitors
+---------------------------------
+Two builds of the same layout gave the same 875 devices in the same order but their 4,541 capacitors in
+another order and with their two nets swapped at random, because Magic writes coupling capacitors from a hash
+table. The order of a netlist's elements sets the sparse solver's pivot order, so every build simulated with
+other rounding, and a dc or whole run that lives or dies by rounding (see "DC bench time") could pass in one
+build and die in the next. layout/pex_netlist.tcl now writes each capacitor with its nets in sorted order,
+sorts them by nets and value and numbers them afresh; two extractions in a row give byte-identical netlists,
+and tests/pex_netlist.test feeds it the same capacitors in two orders.
+
+Trim bench sweep
+----------------
+trim_array sweeps TRIM over 0 to 63 in Gray order as one DC sweep, and each code that switches a segment took
+Newton about 150 iterations from the previous code's solution (10,059 in all at fast, sample 1). The switching
+segment's lines now ramp between two codes over eight sweep points, and only the points at whole codes are
+measured. In ``signoff run signoff/igl_coarse_array.toml`` (build/signoff/array-check) the fast samples took
+3,765 to 4,738 iterations against 7,223 to 11,467, with both rows' figures within 0.00004 of the earlier
+CI run. At slow the ramp saves nothing (12,622 to 29,929 iterations against 13,772 to 19,799): there each
+point needs about 200 iterations whichever way it is approached, also without KLU. The slow figures moved by
+-0.0026 to +0.0027 (largest step 1.0987, smallest 0.9371, against 1.0978 and 0.9362): at 0 C the nets held
+only by leakage and the 10 GOhm shunts settle where the path leaves them, within Newton's tolerances. A 1 GOhm
+shunt did not speed the slow sweep (14,670 iterations) and moved the smallest step from 0.947 to 0.916, so
+the shunt stays at 10 GOhm.

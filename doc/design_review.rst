@@ -243,7 +243,9 @@ named. Each row gives the failing case as measured, the fix, and the run that no
        into breakpoint segments and each point read at the end of a 40 us dwell (see the design notes). One dc
        run replaces dnl and cal.
      - dc at three corners over 20 seeds, fsvout at slow (0 and 85 C), leak at fast, all in ``signoff run``,
-       each printing its TRIM. Points checked against converged DC operating points agree within 2.2 pA.
+       each printing its TRIM. The points checked against converged DC operating points agree within 2.2 pA;
+       code 31 at 2.6 V, which was not among them, moved by 0.67 nA when it settled 3.15 us longer (design
+       notes, crossings).
    * - R2
      - whole took 782 s alone and 23 minutes a corner under CI's load, and the capped DC benches burnt CPU on
        rows that could not pass.

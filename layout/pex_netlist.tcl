@@ -111,6 +111,24 @@ proc pex::trim_names {devices} {
     return $names
 }
 
+# Magic writes the coupling capacitors in an order that changes from one extraction to the next, and the
+# order of a netlist's elements sets the solver's pivot order, so each build would simulate with other rounding.
+# The capacitors are written with their two nets in sorted order, sorted by nets and numbered afresh.
+proc pex::capacitors {lines} {
+    set keyed {}
+    foreach line $lines {
+        lassign [regexp -all -inline {\S+} $line] name a b value
+        lappend keyed [list {*}[lsort [list $a $b]] $value]
+    }
+    set result {}
+    set index 0
+    foreach cap [lsort -index 0 [lsort -index 1 [lsort -index 2 $keyed]]] {
+        lappend result "C$index [join $cap " "]"
+        incr index
+    }
+    return $result
+}
+
 proc pex::write {extracted schematic cell output} {
     set ports [ports [read_lines $schematic] $cell]
     set body {}
@@ -145,6 +163,7 @@ proc pex::write {extracted schematic cell output} {
     foreach port $ports {
         if {![dict exists $nets $port]} { error "port $port reaches no device" }
     }
+    set body [concat [lsearch -all -inline -not -regexp $body {^[Cc]}] [capacitors [lsearch -all -inline -regexp $body {^[Cc]}]]]
     set fh [open $output w]
     puts $fh "* $cell, capacitance extraction with merged fingers; written by layout/pex_netlist.tcl from $extracted"
     puts $fh ".subckt $cell $ports"

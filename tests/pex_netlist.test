@@ -39,7 +39,7 @@ proc trim_devices {{units_of_segment5 32}} {
     return $devices
 }
 
-proc write_extraction {path {extra {}}} {
+proc write_extraction {path {extra {}} {capacitors {"C0 VG VSS 12.5f" "C1 NC a_3_4# 0"}}} {
     set fh [open $path w]
     puts $fh "* extraction"
     puts $fh ".subckt igl_coarse_array"
@@ -50,8 +50,7 @@ proc write_extraction {path {extra {}}} {
     foreach device $extra { puts $fh "X$i $device w=1u l=0.45u"; incr i }
     foreach device [trim_devices] { puts $fh "[lindex $device 0] [lrange $device 1 end] w=0.86u l=24u M=2" }
     puts $fh "X$i VSS VSS VSS VSS sg13_hv_nmos w=0.86u l=24u"
-    puts $fh "C0 VG VSS 12.5f"
-    puts $fh "C1 NC a_3_4# 0"
+    foreach capacitor $capacitors { puts $fh $capacitor }
     puts $fh ".ends"
     close $fh
 }
@@ -122,6 +121,18 @@ test pex-no-magic-names {no unlabelled net keeps Magic's name, and zero capacito
     set text [read_output]
     list [regexp {#} $text] [regexp -line {^C1 } $text] [line_with $text {^C0 }] [lindex [split $text \n] 1]
 } -result [list 0 0 {C0 VG VSS 12.5f} ".subckt igl_coarse_array $ports"]
+
+test pex-capacitor-order {capacitors come out in one order, their nets sorted, whatever order Magic wrote} -body {
+    set lines {"C7 VSS VG 12.5f" "C3 NC a_3_4# 0.2f" "C0 ROW2 a_5_1# 0.1f" "C9 a_5_1# ROW2 0.05f"}
+    set outputs {}
+    foreach order [list $lines [lreverse $lines]] {
+        write_extraction $extracted {} $order
+        write_schematic $schematic $ports
+        pex::write $extracted $schematic igl_coarse_array $output
+        lappend outputs [lsearch -all -inline -regexp [split [read_output] \n] {^C}]
+    }
+    list [expr {[lindex $outputs 0] eq [lindex $outputs 1]}] [lindex $outputs 0]
+} -result {1 {{C0 NC xcell3_enc 0.2f} {C1 ROW2 xcell5_selb 0.05f} {C2 ROW2 xcell5_selb 0.1f} {C3 VG VSS 12.5f}}}
 
 test pex-port-unused {a port that reaches no device fails} -body {
     write_extraction $extracted
