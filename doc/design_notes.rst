@@ -516,3 +516,27 @@ point needs about 200 iterations whichever way it is approached, also without KL
 only by leakage and the 10 GOhm shunts settle where the path leaves them, within Newton's tolerances. A 1 GOhm
 shunt did not speed the slow sweep (14,670 iterations) and moved the smallest step from 0.947 to 0.916, so
 the shunt stays at 10 GOhm.
+
+Time of CI
+----------
+CI's budget is 50 minutes on 8 cores and 360 CPU-minutes for all bench runs. The last ``.ci/run`` on a clean
+clone (of the commit that sorted the extraction and added the tail segments, HOME an empty folder) took 3569 s,
+and its bench runs added up to 383 CPU-minutes: dc 280 (60 runs of 239 to 335 s of ngspice time), whole 53
+(1042 to 1089 s a corner), trim_array 37, the rest 13. ``make check`` as a whole took 388 CPU-minutes. The run
+before, on the random capacitor order, single tail and one-jump trim sweep, took 3672 s and 401 CPU-minutes.
+
+signoff starts the benches in the order of the locked rows, so dc's 60 runs start first and whole only when the
+last of them start: in this run whole ran from 2031 s to 3186 s, alone on three cores for its last 860 s. The
+wall time is therefore about the array's sign-off (300 s), dc's share of eight cores (about 2000 s), one whole
+run (about 1080 s) and the planted faults (60 s). Reaching 50 minutes needs about 600 s off that path. What was
+tried for it, each recorded above:
+
+- dc: a 200 ns search cap and five-segment coarse steps (DC bench time), together 14 to 19 % faster, each
+  dying in some runs; a measuring transient with trtol 50 or 7 (crossings), 1.4 and 2.2 times the points.
+- whole: an XSPICE clock, 1 ns edges, a sawtooth clock with KLU, the sparse solver or a 100 ns step cap, and a
+  clock high for 50 ns a cycle (whole bench time): each died at one corner, and 1 ns edges and the short clock
+  pulse did not save points.
+- trim_array: the ramped sweep (trim bench sweep), kept; it took the array's sign-off from about 370 s to 300 s.
+
+The budgets stay missed, listed as review_ci_budget, review_r1_dc_budget and review_r2_whole_budget in
+signoff/pending, with these figures as the best so far.

@@ -253,8 +253,9 @@ named. Each row gives the failing case as measured, the fix, and the run that no
      - The DC benches finish (R1). The array is simulated from our own extraction with merged fingers (755
        devices, where Magic's flat netlist has 1,947), which took a dc run from 694 s to 283 s. Faster whole
        decks were tried and each died at one corner (see the design notes).
-     - ``.ci/run`` prints each bench's longest run, the sum of all runs and the CPU time of ``make check``. The
-       whole bench still takes about 15 minutes a corner, which is listed.
+     - ``.ci/run`` prints each bench's longest run, the sum of all runs and the CPU time of ``make check``. In
+       the last CI run whole took 1042 to 1089 s a corner, dc 239 to 335 s of ngspice time a run, and CI 3569 s
+       with 383 bench CPU-minutes; all three budgets are missed and listed (design notes, time of CI).
    * - R3
      - A shifter with VDDA up and VDDD absent left Y floating near 0.97 V, so its OUTB inverter drew 58.8 uA and
        the 54 shifters 3.2 mA.
@@ -272,7 +273,7 @@ named. Each row gives the failing case as measured, the fix, and the run that no
        four such fingers, two in parallel over two in parallel, because a single finger's sigma of about 1.3 %
        put the 31 to 32 step outside 0.7 to 1.3 steps (0.690 to 1.390 over 40 samples).
      - trim_array on the extracted array, slow and fast, 20 samples each (the array's rows trim_step_max at most
-       1.3 and trim_step_min at least 0.7): 1.007 to 1.098 and 0.936 to 0.996 in CI.
+       1.3 and trim_step_min at least 0.7): 1.007 to 1.099 and 0.937 to 0.996 in CI.
    * - R5
      - The trim codes that calibration needs spanned 56 of 64, and one slow seed in 20 saturated at 0.
      - serious

@@ -39,14 +39,14 @@ extracted one (our capacitance extraction of the drawn array, `layout/extract.tc
 | cal_cycles: RST_N rising to DONE | 100 cycles | 84 at every corner | whole, three corners, CI | schematic blocks, logic in d_cosim |
 | supply_current: VDDA, VDDD and IBIAS after calibration | 80 uA | 42.6 uA | whole, typical, CI | schematic blocks |
 | settling (stretch): 0 to 1023 into 20 kOhm and 5 pF | 20 us | 5.5 / 6.6 / 4.8 us | whole, three corners, CI | schematic blocks |
-| dnl_coarse: DNL at the 31 coarse transitions, pin at 0.9 and 2.6 V | 0.5 LSB | 0.140 LSB worst (0.129 typical, 0.089 fast) | dc, 3 corners x 20 samples, CI | extracted array |
+| dnl_coarse: DNL at the 31 coarse transitions, pin at 0.9 and 2.6 V | 0.5 LSB | 0.141 LSB worst (0.116 typical, 0.089 fast) | dc, 3 corners x 20 samples, CI | extracted array |
 | inl_coarse | 2 LSB | 1.29 LSB worst (1.27 typical, 1.22 fast) | dc, 3 corners x 20 samples, CI | extracted array |
 | fs_error: full-scale error after the trim search | 1.5 % | 0.64 % worst (0.51 typical and fast) | dc, 3 corners x 20 samples, CI | extracted array |
 | fs_error_untrimmed (printed) | none | -22.6 to -21.0 % at slow (TRIM 5 to 7), -2.9 to -1.1 % at typical (TRIM 29 to 31), +17.2 to +19.2 % at fast (TRIM 53 to 55) | dc, 3 corners x 20 samples, CI | extracted array |
 | fs_vs_vout: full-scale change from 0.9 to 2.6 V | 1 LSB | 0.138 LSB at 0 C, 0.067 LSB at 85 C | fsvout, slow, CI | extracted array |
 | zero_leakage: pin current at code 0 | 12 nA | 2.16 nA | leak, fast, CI | extracted array |
 | vdda_without_vddd (the project's own row) | 80 uA | 30.5 / 38.0 / 45.5 uA at slow / typical / fast | vddd_off, CI | schematic blocks |
-| trim_step_max, trim_step_min (the array's own rows) | 1.3, 0.7 steps | 1.007 to 1.098, 0.936 to 0.996 | trim_array, slow and fast x 20 samples, CI | extracted array |
+| trim_step_max, trim_step_min (the array's own rows) | 1.3, 0.7 steps | 1.007 to 1.099, 0.937 to 0.996 | trim_array, slow and fast x 20 samples, CI | extracted array |
 | oa1, oa2, oa3 phase margin | 45 deg | 58.7, 62.8 and 61.6 deg worst, at fast | stab_oa1 to stab_oa3, CI | schematic, block bench |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (Icarus), CI | RTL around the model |
 | flow_violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 797.7 ns, 0.113 ns | flow (ORFS, slow and fast, 5 % derate), CI | routed netlist |
@@ -64,7 +64,8 @@ Runs outside CI, each a make target: `make dc-straps` adds the layout's strap re
 and `make whole-late-vddd` brings VDDA up 50 us before VDDD.
 
 The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
-which CI prints.
+which CI prints. That CI run took 3569 s on 8 cores, and its bench runs add up to 383 CPU-minutes (dc 280, whole
+53, trim_array 37): both over the project's budgets of 50 minutes and 360 CPU-minutes, which is listed there too.
 
 ## Sign-off
 
