@@ -501,7 +501,9 @@ table. The order of a netlist's elements sets the sparse solver's pivot order, s
 other rounding, and a dc or whole run that lives or dies by rounding (see "DC bench time") could pass in one
 build and die in the next. layout/pex_netlist.tcl now writes each capacitor with its nets in sorted order,
 sorts them by nets and value and numbers them afresh; two extractions in a row give byte-identical netlists,
-and tests/pex_netlist.test feeds it the same capacitors in two orders.
+and tests/pex_netlist.test feeds it the same capacitors in two orders. The dc runs of typical sample 1 and
+slow sample 2 made by hand (build/signoff/tail6) and by the next CI run on a clean clone wrote byte-identical
+data files, so a run that dies in CI now dies the same way by hand.
 
 Trim bench sweep
 ----------------
