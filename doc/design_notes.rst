@@ -534,7 +534,9 @@ run (about 1080 s) and the planted faults (60 s). Reaching 50 minutes needs abou
 tried for it, each recorded above:
 
 - dc: a 200 ns search cap and five-segment coarse steps (DC bench time), together 14 to 19 % faster, each
-  dying in some runs; a measuring transient with trtol 50 or 7 (crossings), 1.4 and 2.2 times the points.
+  dying in some runs. On the sorted extraction, where a run's fate no longer changes from build to build, the
+  search alone was run once more with the 200 ns cap for all 60 samples and the six crossing runs: three died
+  (fast samples 9 and 14 at 49 us, typical sample 7 at 11 us), so the cap stays at 50 ns; a measuring transient with trtol 50 or 7 (crossings), 1.4 and 2.2 times the points.
 - whole: an XSPICE clock, 1 ns edges, a sawtooth clock with KLU, the sparse solver or a 100 ns step cap, and a
   clock high for 50 ns a cycle (whole bench time): each died at one corner, and 1 ns edges and the short clock
   pulse did not save points.
