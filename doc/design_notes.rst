@@ -277,7 +277,7 @@ each against the sign-off deck:
 - ``set xtrtol`` did not help: ngspice lowers trtol to 1 whenever XSPICE devices are present, and overriding that
   died at 0.3 us.
 - A clock high for 50 ns of each microsecond, so that the falling edge comes while the steps are still short
-  (igl_ctrl uses rising edges only), took 18,145 and 18,176 points at slow and fast against 18,627 and 18,449 with
+  (igl_ctrl uses rising edges only; hand runs of CI's decks, extracted array), took 18,145 and 18,176 points at slow and fast against 18,627 and 18,449 with
   the 50 % clock, and died at typical at 19.2 us, 0.2 us after a rising edge. The falling edges are not the cost.
 
 The deck is therefore unchanged: a 50 % clock, the sparse solver and a 200 ns maximum step. It takes about
@@ -483,7 +483,7 @@ machine. The 240 s budget is missed, and the 150 s aim is out of reach with thes
 Every death above was reported as "time step too small, trouble with node ibias", which first pointed at the
 bias input. It does not: ngspice names the first node, in equation order, that failed its convergence test,
 and IBIAS is the first top-level node that no source holds. Where a run dies the whole solution has gone
-astray. Two hand runs of the search with the 200 ns cap showed it: fast sample 14, which died in CI's run, passed
+astray. Two hand runs of the search with the 200 ns cap (schematic blocks, extracted array) showed it: fast sample 14, which died in CI's run, passed
 with the bench's ideal 2 uA source and died at 49.27 us with a source that leaves compliance smoothly at VDDA
 (the whole bench's), 1.2 us into bit 2's trial, where the comparator flips. Slow sample 3 passed with both. A
 death is a time step across a fast event, the comparator's flip or a cell's logic, after which Newton fails and
@@ -510,8 +510,9 @@ Trim bench sweep
 trim_array sweeps TRIM over 0 to 63 in Gray order as one DC sweep, and each code that switches a segment took
 Newton about 150 iterations from the previous code's solution (10,059 in all at fast, sample 1). The switching
 segment's lines now ramp between two codes over eight sweep points, and only the points at whole codes are
-measured. In ``signoff run signoff/igl_coarse_array.toml`` (build/signoff/array-check) the fast samples took
-3,765 to 4,738 iterations against 7,223 to 11,467, with both rows' figures within 0.00004 of the earlier
+measured. On the extracted array, in ``signoff run signoff/igl_coarse_array.toml`` (build/signoff/array-check),
+the fast samples took 3,765 to 4,738 iterations against 7,223 to 11,467, with both rows' figures within 0.00004
+of the earlier
 CI run. At slow the ramp saves nothing (12,622 to 29,929 iterations against 13,772 to 19,799): there each
 point needs about 200 iterations whichever way it is approached, also without KLU. The slow figures moved by
 -0.0026 to +0.0027 (largest step 1.0987, smallest 0.9371, against 1.0978 and 0.9362): at 0 C the nets held

@@ -122,6 +122,7 @@ proc pex::capacitors {lines} {
     }
     set result {}
     set index 0
+    # stable sorts: by first net, then second net, then value
     foreach cap [lsort -index 0 [lsort -index 1 [lsort -index 2 $keyed]]] {
         lappend result "C$index [join $cap " "]"
         incr index
@@ -129,9 +130,19 @@ proc pex::capacitors {lines} {
     return $result
 }
 
+# lines with each net renamed where names has it
+proc pex::renamed {names lines} {
+    lmap line $lines {
+        join [lmap field [regexp -all -inline {\S+} $line] {
+            expr {[dict exists $names $field] ? [dict get $names $field] : $field}
+        }] " "
+    }
+}
+
 proc pex::write {extracted schematic cell output} {
     set ports [ports [read_lines $schematic] $cell]
     set body {}
+    set caps {}
     set devices 0
     set dropped 0
     set nets [dict create]
@@ -145,8 +156,11 @@ proc pex::write {extracted schematic cell output} {
         }
         # Magic names an unlabelled net a_X_Y#, and ngspice keeps # for its own branch names
         set fields [lmap field $fields { regsub {^a_(\d+)_(\d+)#$} $field {n_\1_\2} }]
-        if {[string match -nocase c* [lindex $fields 0]] && [lindex $fields 3] in {0 0f}} continue
         set line [join $fields " "]
+        if {[string match -nocase c* [lindex $fields 0]]} {
+            if {[lindex $fields 3] ni {0 0f}} { lappend caps $line }
+            continue
+        }
         if {[string match -nocase x* [lindex $fields 0]]} {
             incr devices
             foreach net [lrange $fields 1 4] { dict set nets $net 1 }
@@ -155,15 +169,10 @@ proc pex::write {extracted schematic cell output} {
     }
     if {$devices == 0} { error "no device in $extracted" }
     set names [dict merge [cell_names [devices $body]] [trim_names [devices $body]]]
-    set body [lmap line $body {
-        join [lmap field [regexp -all -inline {\S+} $line] {
-            expr {[dict exists $names $field] ? [dict get $names $field] : $field}
-        }] " "
-    }]
+    set body [concat [renamed $names $body] [capacitors [renamed $names $caps]]]
     foreach port $ports {
         if {![dict exists $nets $port]} { error "port $port reaches no device" }
     }
-    set body [concat [lsearch -all -inline -not -regexp $body {^[Cc]}] [capacitors [lsearch -all -inline -regexp $body {^[Cc]}]]]
     set fh [open $output w]
     puts $fh "* $cell, capacitance extraction with merged fingers; written by layout/pex_netlist.tcl from $extracted"
     puts $fh ".subckt $cell $ports"

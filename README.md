@@ -26,7 +26,8 @@ comparator, then releases the pin.
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic or the extracted array. "CI"
+Every figure names the run that made it and whether it comes from the schematic or the extracted array
+(every bench that holds the coarse array simulates the extracted one). "CI"
 is `signoff run` in `.ci/run` on a clean clone of these sources, run before this table and the pending list were
 written: dc runs 20 mismatch samples at each of the three
 corners (slow: ss, 3.0 V, 0 C, IBIAS 0.8; typical; fast: ff, 3.6 V, 85 C, IBIAS 1.2), and the coarse array is the
@@ -34,18 +35,18 @@ extracted one (our capacitance extraction of the drawn array, `layout/extract.tc
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| function_typical: full-scale error after the circuit's own calibration | 1.5 % | -0.005 % (TRIM 31) | whole, typical, CI | schematic blocks, logic in d_cosim |
-| function: the same at every corner | 1.5 % | -0.005 / -0.57 / +0.03 % at typical / slow / fast (TRIM 31 / 8 / 55) | whole, three corners, CI | schematic blocks, logic in d_cosim |
-| cal_cycles: RST_N rising to DONE | 100 cycles | 84 at every corner | whole, three corners, CI | schematic blocks, logic in d_cosim |
-| supply_current: VDDA, VDDD and IBIAS after calibration | 80 uA | 42.6 uA | whole, typical, CI | schematic blocks |
-| settling (stretch): 0 to 1023 into 20 kOhm and 5 pF | 20 us | 5.5 / 6.6 / 4.8 us | whole, three corners, CI | schematic blocks |
+| function_typical: full-scale error after the circuit's own calibration | 1.5 % | -0.005 % (TRIM 31) | whole, typical, CI | schematic blocks, extracted array, logic in d_cosim |
+| function: the same at every corner | 1.5 % | -0.005 / -0.57 / +0.03 % at typical / slow / fast (TRIM 31 / 8 / 55) | whole, three corners, CI | schematic blocks, extracted array, logic in d_cosim |
+| cal_cycles: RST_N rising to DONE | 100 cycles | 84 at every corner | whole, three corners, CI | schematic blocks, extracted array, logic in d_cosim |
+| supply_current: VDDA, VDDD and IBIAS after calibration | 80 uA | 42.6 uA | whole, typical, CI | schematic blocks, extracted array |
+| settling (stretch): 0 to 1023 into 20 kOhm and 5 pF | 20 us | 5.5 / 6.6 / 4.8 us | whole, three corners, CI | schematic blocks, extracted array |
 | dnl_coarse: DNL at the 31 coarse transitions, pin at 0.9 and 2.6 V | 0.5 LSB | 0.141 LSB worst (0.116 typical, 0.089 fast) | dc, 3 corners x 20 samples, CI | extracted array |
 | inl_coarse | 2 LSB | 1.29 LSB worst (1.27 typical, 1.22 fast) | dc, 3 corners x 20 samples, CI | extracted array |
 | fs_error: full-scale error after the trim search | 1.5 % | 0.64 % worst (0.51 typical and fast) | dc, 3 corners x 20 samples, CI | extracted array |
 | fs_error_untrimmed (printed) | none | -22.6 to -21.0 % at slow (TRIM 5 to 7), -2.9 to -1.1 % at typical (TRIM 29 to 31), +17.2 to +19.2 % at fast (TRIM 53 to 55) | dc, 3 corners x 20 samples, CI | extracted array |
 | fs_vs_vout: full-scale change from 0.9 to 2.6 V | 1 LSB | 0.138 LSB at 0 C, 0.067 LSB at 85 C | fsvout, slow, CI | extracted array |
 | zero_leakage: pin current at code 0 | 12 nA | 2.16 nA | leak, fast, CI | extracted array |
-| vdda_without_vddd (the project's own row) | 80 uA | 30.5 / 38.0 / 45.5 uA at slow / typical / fast | vddd_off, CI | schematic blocks |
+| vdda_without_vddd (the project's own row) | 80 uA | 30.5 / 38.0 / 45.5 uA at slow / typical / fast | vddd_off, CI | schematic blocks, extracted array |
 | trim_step_max, trim_step_min (the array's own rows) | 1.3, 0.7 steps | 1.007 to 1.099, 0.937 to 0.996 | trim_array, slow and fast x 20 samples, CI | extracted array |
 | oa1, oa2, oa3 phase margin | 45 deg | 58.7, 62.8 and 61.6 deg worst, at fast | stab_oa1 to stab_oa3, CI | schematic, block bench |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (Icarus), CI | RTL around the model |
