@@ -512,8 +512,8 @@ Newton about 150 iterations from the previous code's solution (10,059 in all at 
 segment's lines now ramp between two codes over eight sweep points, and only the points at whole codes are
 measured. On the extracted array, in ``signoff run signoff/igl_coarse_array.toml`` (build/signoff/array-check),
 the fast samples took 3,765 to 4,738 iterations against 7,223 to 11,467, with both rows' figures within 0.00004
-of the earlier
-CI run. At slow the ramp saves nothing (12,622 to 29,929 iterations against 13,772 to 19,799): there each
+of the earlier CI run. At slow the ramp saves nothing (12,622 to 29,929 iterations against 13,772 to 19,799):
+there each
 point needs about 200 iterations whichever way it is approached, also without KLU. The slow figures moved by
 -0.0026 to +0.0027 (largest step 1.0987, smallest 0.9371, against 1.0978 and 0.9362): at 0 C the nets held
 only by leakage and the 10 GOhm shunts settle where the path leaves them, within Newton's tolerances. A 1 GOhm
