@@ -522,10 +522,12 @@ the shunt stays at 10 GOhm.
 
 Time of CI
 ----------
-CI's budget is 50 minutes on 8 cores and 360 CPU-minutes for all bench runs. The last ``.ci/run`` on a clean
-clone (of the commit that sorted the extraction and added the tail segments, HOME an empty folder) took 3569 s,
+CI's budget is 50 minutes on 8 cores and 360 CPU-minutes for all bench runs. The ``.ci/run`` on a clean
+clone of the commit that sorted the extraction and added the tail segments (HOME an empty folder) took 3569 s,
 and its bench runs added up to 383 CPU-minutes: dc 280 (60 runs of 239 to 335 s of ngspice time), whole 53
-(1042 to 1089 s a corner), trim_array 37, the rest 13. ``make check`` as a whole took 388 CPU-minutes. The run
+(1042 to 1089 s a corner), trim_array 37, the rest 13. ``make check`` as a whole took 388 CPU-minutes. The next
+one, two commits later with byte-identical figures, took 3477 s and 386 CPU-minutes (dc 292, whole 47 with at
+most 963 s a corner, trim_array 35): the times move by a few percent from run to run. The run
 before, on the random capacitor order, single tail and one-jump trim sweep, took 3672 s and 401 CPU-minutes.
 
 signoff starts the benches in the order of the locked rows, so dc's 60 runs start first and whole only when the

@@ -254,8 +254,8 @@ named. Each row gives the failing case as measured, the fix, and the run that no
        devices, where Magic's flat netlist has 1,947), which took a dc run from 694 s to 283 s. Faster whole
        decks were tried and each died at one corner (see the design notes).
      - ``.ci/run`` prints each bench's longest run, the sum of all runs and the CPU time of ``make check``. In
-       the last CI run whole took 1042 to 1089 s a corner, dc 239 to 335 s of ngspice time a run, and CI 3569 s
-       with 383 bench CPU-minutes; all three budgets are missed and listed (design notes, time of CI).
+       the last CI run whole took at most 963 s a corner, dc 241 to 352 s of ngspice time a run, and CI 3477 s
+       with 386 bench CPU-minutes; all three budgets are missed and listed (design notes, time of CI).
    * - R3
      - A shifter with VDDA up and VDDD absent left Y floating near 0.97 V, so its OUTB inverter drew 58.8 uA and
        the 54 shifters 3.2 mA.

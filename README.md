@@ -65,8 +65,8 @@ Runs outside CI, each a make target: `make dc-straps` adds the layout's strap re
 and `make whole-late-vddd` brings VDDA up 50 us before VDDD.
 
 The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
-which CI prints. That CI run took 3569 s on 8 cores, and its bench runs add up to 383 CPU-minutes (dc 280, whole
-53, trim_array 37): both over the project's budgets of 50 minutes and 360 CPU-minutes, which is listed there too.
+which CI prints. That CI run took 3477 s on 8 cores, and its bench runs add up to 386 CPU-minutes (dc 292, whole
+47, trim_array 35): both over the project's budgets of 50 minutes and 360 CPU-minutes, which is listed there too.
 
 ## Sign-off
 
