@@ -71,7 +71,7 @@ build/layout/igl_coarse_array_straps.spice: layout/strap_netlist.tcl spice/igl_c
 	cat build/sch/igl_coarse_cell.spice $@.array > $@
 
 # Whole-circuit runs kept out of sign-off, one corner at a time (WHOLE_FLAGS=--schematic skips the drawn array)
-.PHONY: whole-late-vddd whole-pin-held dc-straps crossings
+.PHONY: whole-late-vddd whole-pin-held dc-straps dc-second-draw crossings
 WHOLE_FLAGS ?=
 
 # VDDA up 50 us before VDDD
@@ -89,6 +89,12 @@ dc-straps: all
 	signoff sim $(CONFIG) dc --corner typical --samples 2 --seed 0 -j 1 --schematic \
 	  -D array_schematic=build/layout/igl_coarse_array_straps.spice --out build/signoff/dc-straps
 	signoff sim $(CONFIG) dc --corner typical --samples 2 --seed 0 -j 1 --schematic --out build/signoff/dc-no-straps
+
+# dc over a second draw of 20 mismatch samples at each corner (seed 2), with the sign-off's settings
+DRAW_JOBS ?= 8
+dc-second-draw: all
+	signoff sim $(CONFIG) dc --corner typical,slow,fast --samples 20 --seed 2 -j $(DRAW_JOBS) \
+	  --out build/signoff/dc-second-draw
 
 # Crossings of the operating ranges, once, outside CI: every block bench at each crossing corner, and dc where the
 # summing diode has its least headroom and where the bias runs against the process

@@ -3,8 +3,9 @@
 
 namespace eval fixture {
     variable knob [dict create tmax 20e-6 dwell 40e-6 ramp 10e-9 segments 10 tail 100e-9 \
-        mode_ramp 1e-6 mode_segments 4 trial 10e-6 pin_ramp 4e-6 pin_segments 5 search_tmax 50e-9 search_trtol 7 \
-        measure_trtol 1000 event_tail {50e-9 100e-9 200e-9 400e-9 800e-9 1600e-9}]
+        mode_ramp 1e-6 mode_segments 4 trial 10e-6 search_tmax 50e-9 search_trtol 7 \
+        measure_trtol 1000 event_tail {50e-9 100e-9 200e-9 400e-9 800e-9 1600e-9} \
+        settle 8e-6 jump_ramp 1e-9 pin_step 0.1 pin_first 2e-6]
     variable lines
     variable clock
     variable time
@@ -159,13 +160,59 @@ proc fixture::search {} {
     dwell 1e-6
 }
 
+# A fine jump moves no coarse cell and no trim segment, and Newton takes it from the last point in one time
+# step, so it gets a single breakpoint and no ramp segments. The step after the breakpoint is a tenth of the
+# dwell's, and the dwell flag stays low while the steps grow back.
+proc fixture::jump {changes} {
+    variable time
+    variable clock
+    dict lappend clock measure $time
+    foreach change $changes {
+        lassign $change name to
+        point $name $time [level $name]
+        point $name [expr {$time + [knob jump_ramp]}] $to
+    }
+    hold [knob settle]
+}
+
+# dwell flag low from now for the given time
+proc fixture::hold {length} {
+    variable time
+    point DWELL $time [level DWELL]
+    point DWELL [expr {$time + 1e-9}] 0
+    point DWELL [expr {$time + $length}] 0
+    point DWELL [expr {$time + $length + 1e-9}] 1
+    set time [expr {$time + $length + 1e-9}]
+}
+
+# The pin moves by at most one pin step (0.1 V) in a time step. In steps of 0.25 V the first ramp to 2.6 V died
+# near 1.4 V, and so did a single step of 1.7 V. After the single breakpoint the steps start at a tenth of the
+# dwell's and double, so the ramp's segments double with them up to the longest step.
+proc fixture::pin {volts} {
+    variable time
+    variable clock
+    dict lappend clock measure $time
+    set from [level PINB]
+    set count [expr {max(1, int(ceil(abs($volts - $from) / [knob pin_step] - 1e-9)))}]
+    set length [knob pin_first]
+    set t $time
+    point PINB $t $from
+    for {set k 1} {$k <= $count} {incr k} {
+        set t [expr {$t + $length}]
+        set value [expr {$k == $count ? $volts : [format %.6g [expr {$from + ($volts - $from) * $k / $count}]]}]
+        point PINB $t $value
+        set length [expr {min(2 * $length, [knob tmax])}]
+    }
+    hold [expr {$t - $time + [knob settle]}]
+}
+
 # A change of the measuring transient in stages: select lines that turn on, the fine lines and the trim, select
 # lines that turn off, then a quiet segment from which the dwell's time steps grow. A stage that moves a coarse
 # cell (the lower cell's select turning on as the code falls, the old one turning off as it rises) or a trim
 # segment is cut into short segments, because a time step across a cell's logic flipping fails Newton and the
 # transient does not recover; Newton takes the other stages, 31 fine lines at once among them, in one step.
-# A move that changes the coarse code ends in six quiet segments of 50 ns to 1.6 us, so the steps grow again in
-# stages while OA3 recovers from the fine current leaving NDUM: at ff with IBIAS 0.8 its first stage swings to
+# A move that changes neither the coarse code nor the trim is a fine jump. A move that changes the coarse code
+# ends in six quiet segments of 50 ns to 1.6 us, so the steps grow again in stages while OA3 recovers from the fine current leaving NDUM: at ff with IBIAS 0.8 its first stage swings to
 # within 0.13 V of VDDA there, and with a single 100 ns tail both samples died about 0.2 us after such a move.
 # The dwell flag drops in the first segment and rises in the last; the tags change in the first.
 proc fixture::move {code phase {trim {}}} {
@@ -186,6 +233,15 @@ proc fixture::move {code phase {trim {}}} {
         }
     }
     set trimmed [expr {$trim ne {}}]
+    if {$after == $before && !$trimmed} {
+        set changes {}
+        foreach {name value} [concat $on $middle $off] { lappend changes [list $name $value] }
+        if {$code != $current} { lappend changes [list TAGCODE $code] }
+        if {[level TAGPHASE] != $phase} { lappend changes [list TAGPHASE $phase] }
+        jump $changes
+        set current $code
+        return
+    }
     if {$trimmed} { lappend middle TRIMSEL $trim }
     set short [expr {[knob ramp] / [knob segments]}]
     set stages {}
@@ -222,15 +278,9 @@ proc fixture::move {code phase {trim {}}} {
     set current $code
 }
 
-proc fixture::pin {volts} {
-    set segments [knob pin_segments]
-    set last [expr {$segments - 1}]
-    window measure [even [knob pin_ramp] $segments] \
-        [list [list PINB $volts 0 $last] [list DWELL 0 0 0] [list DWELL 1 $last $last]]
-}
-
 # dc: full scale at the reset trim at both pin voltages, then at the searched trim every code pair around a
-# coarse step, the pin alternating so each code change is a fine jump or one coarse step
+# coarse step, the pin alternating so each code change is a fine jump or one coarse step. Every fine jump is
+# made at 0.9 V and every coarse step at 2.6 V; a fine jump in one time step has only been run at 0.9 V.
 proc fixture::dc_measure {} {
     dwell
     move 1023 1
@@ -286,6 +336,16 @@ proc fixture::pwl {points} {
     return "pwl([string trim $text])"
 }
 
+# A line of the measuring timeline. A behavioural source sets no breakpoints of its own, so the time steps
+# follow the zigzag clock alone. Its pwl() carries the last slope on past the last point, so each line ends
+# with a flat point at 1 s, long after any run.
+proc fixture::line_source {name node points} {
+    if {[llength $points] == 2} { return "b$name $node 0 v = [lindex $points 1]" }
+    set text {}
+    foreach {t value} $points { append text ", " [format %.12g $t] ", " $value }
+    return "b$name $node 0 v = pwl(time$text, 1, [lindex $points end])"
+}
+
 # a breakpoint at every segment end, from a zigzag
 proc fixture::zigzag {times} {
     set points {}
@@ -322,7 +382,7 @@ proc fixture::write {channel bench} {
     puts $channel "\n* control lines: code lines from the measuring timeline, mode lines from the search's"
     foreach name [code_lines] {
         set other [complement $name]
-        puts $channel "v$name S$name 0 [pwl [dict get $lines $name]]"
+        puts $channel "[line_source $name S$name [dict get $lines $name]]"
         puts $channel "bd$name D$name 0 v = v(VDDA) * v(S$name)"
         puts $channel "bd$other D$other 0 v = v(VDDA) * (1 - v(S$name))"
         puts $channel "r$name D$name $name 200"
@@ -339,8 +399,9 @@ proc fixture::write {channel bench} {
     }
 
     puts $channel "\n* pin voltage, dwell flag and tags of the settled points"
-    foreach name {PINA PINB DWELL TAGCODE TAGPHASE TRIMSEL} {
-        puts $channel "v$name $name 0 [pwl [dict get $lines $name]]"
+    puts $channel "vPINA PINA 0 [pwl [dict get $lines PINA]]"
+    foreach name {PINB DWELL TAGCODE TAGPHASE TRIMSEL} {
+        puts $channel "[line_source $name $name [dict get $lines $name]]"
     }
     puts $channel "bPINV PINV 0 v = v(PHASE) * v(PINB) + (1 - v(PHASE)) * v(PINA)"
     puts $channel "vDONE_SEARCH DONE_SEARCH 0 [pwl [list 0 0 $search_end 1]]"

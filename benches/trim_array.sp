@@ -27,31 +27,41 @@ rcol5 sel_lo COL5 200
 rcol6 sel_lo COL6 200
 rcol7 sel_lo COL7 200
 
-* TRIM follows a Gray code of the sweep index, so each code switches one segment: a binary count, which switches
-* several at each carry, took 22,226 Newton iterations at slow where this takes 13,772. Between two codes the
-* switching segment's lines ramp in eight sweep points, so Newton starts each point near its answer: at fast
-* sample 1 that took 3,958 iterations against 10,059 in one jump, with the printed figures within 1e-5. At slow
-* each point takes about 200 iterations either way. The sweep starts with a second stretch at TRIM 0: where the
-* cold start needs ngspice's fallbacks its solution can be a little off, and the repeated points converge from it
-* by Newton alone. Only the points at whole codes are measured.
+* TRIM follows a Gray code, so each code switches one segment: a binary count, which switches several at each
+* carry, took 22,226 Newton iterations at slow. The sweep runs over points, 24 to a code, and starts with a third
+* of a code at TRIM 0: where the cold start needs ngspice's fallbacks its solution can be a little off, and the
+* repeated points converge from it by Newton alone. Only the points at whole codes are measured.
+*
+* A segment's switch and off clamp are never on together: ramped together they shorted VG to VSS (0.09 V at slow)
+* and VG then came back by 0.85 V in one point, which took up to 1,300 iterations and gmin stepping. Newton also
+* overshoots when a switch gate falls by more than about 0.1 V through the knee, where DT starts to follow it
+* down, so a falling switch line takes 20 fine steps from 0.65 to 0.1 of vdd. Rising lines need no care.
 vtrim tidx 0 0
 .func bit(x, w) {floor(max(x, 0) / w + 0.001) - 2 * floor(max(x, 0) / (2 * w) + 0.001)}
 .func gray(x, w) {abs(bit(x, w) - bit(x, 2 * w))}
-.func whole(x) {floor(x + 0.001)}
-.func grayramp(x, w) {gray(whole(x), w) + (x - whole(x)) * (gray(whole(x) + 1, w) - gray(whole(x), w))}
-btrim0 t0 0 v = {vdd} * grayramp(v(tidx), 1)
-btrim1 t1 0 v = {vdd} * grayramp(v(tidx), 2)
-btrim2 t2 0 v = {vdd} * grayramp(v(tidx), 4)
-btrim3 t3 0 v = {vdd} * grayramp(v(tidx), 8)
-btrim4 t4 0 v = {vdd} * grayramp(v(tidx), 16)
-btrim5 t5 0 v = {vdd} * grayramp(v(tidx), 32)
+.func code(n) {floor(n / 24 + 0.001)}
+.func slot(n) {n - 24 * code(n)}
+.func falling(j) {pwl(min(max(j, 0), 22), 0, 1, 1, 0.65, 21, 0.1, 22, 0)}
+.func rising(j) {min(max((j - 1) / 22, 0), 1)}
+.func closing(j) {min(max(j - 22, 0), 1)}
+.func opening(j) {1 - min(max(j, 0), 1)}
+.func switchline(a, b, j) {a * b + a * (1 - b) * falling(j) + (1 - a) * b * rising(j)}
+.func clampline(a, b, j) {(1 - a) * (1 - b) + a * (1 - b) * closing(j) + (1 - a) * b * opening(j)}
+.func trimline(n, w) {switchline(gray(code(n), w), gray(code(n) + 1, w), slot(n))}
+.func trimbline(n, w) {clampline(gray(code(n), w), gray(code(n) + 1, w), slot(n))}
+btrim0 t0 0 v = {vdd} * trimline(v(tidx), 1)
+btrim1 t1 0 v = {vdd} * trimline(v(tidx), 2)
+btrim2 t2 0 v = {vdd} * trimline(v(tidx), 4)
+btrim3 t3 0 v = {vdd} * trimline(v(tidx), 8)
+btrim4 t4 0 v = {vdd} * trimline(v(tidx), 16)
+btrim5 t5 0 v = {vdd} * trimline(v(tidx), 32)
 btrimval trim_value 0 v = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3) + 16 * v(t4) + 32 * v(t5)) / {vdd}
-btrimb0 tb0 0 v = {vdd} - v(t0)
-btrimb1 tb1 0 v = {vdd} - v(t1)
-btrimb2 tb2 0 v = {vdd} - v(t2)
-btrimb3 tb3 0 v = {vdd} - v(t3)
-btrimb4 tb4 0 v = {vdd} - v(t4)
-btrimb5 tb5 0 v = {vdd} - v(t5)
+btrimb0 tb0 0 v = {vdd} * trimbline(v(tidx), 1)
+btrimb1 tb1 0 v = {vdd} * trimbline(v(tidx), 2)
+btrimb2 tb2 0 v = {vdd} * trimbline(v(tidx), 4)
+btrimb3 tb3 0 v = {vdd} * trimbline(v(tidx), 8)
+btrimb4 tb4 0 v = {vdd} * trimbline(v(tidx), 16)
+btrimb5 tb5 0 v = {vdd} * trimbline(v(tidx), 32)
 rtrim0 t0 TRIM0 200
 rtrim1 t1 TRIM1 200
 rtrim2 t2 TRIM2 200
@@ -77,19 +87,19 @@ x1 VDDA 0 VG NC NF ROW0 ROW1 ROW2 ROW3 COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
 option num_threads=1
 option klu
 save i(vncp) i(vnfp) v(VG) v(trim_value)
-dc vtrim -1 63 0.125
+dc vtrim -8 1512 1
 rusage totiter
 
 * The reference width goes as 1/I, so its steps are taken on 1/I and scaled by their mean. A sweep that stopped
 * early prints no figure.
 let isum = i(vncp) + i(vnfp)
 let points = length(isum)
-if points = 513
+if points = 1521
   let applied = v(trim_value)
   let itot = vector(64)
   let i = 0
   while i < 64
-    let k = 8 * (i + 1)
+    let k = 24 * i + 8
     let code = floor(applied[k] + 0.5)
     let itot[code] = isum[k]
     let i = i + 1
@@ -107,7 +117,7 @@ if points = 513
   echo "fs_trim0_ua = $&fs_trim0_ua"
   echo "fs_trim63_ua = $&fs_trim63_ua"
 else
-  echo "trim_array: the sweep stopped after $&points of 513 points"
+  echo "trim_array: the sweep stopped after $&points of 1521 points"
 end
 .endc
 

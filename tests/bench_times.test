@@ -8,11 +8,14 @@ test summary-1 {the longest and summed runs of each bench, in both orders} -body
     list [dict get $a dc] [dict get $b dc] [dict get $a whole]
 } -result {{40 2 52} {40 2 52} {7 1 7}}
 
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
 test main-1 {a folder with no run fails} -setup {
     set root [file join [tcltest::temporaryDirectory] times_empty]
     file mkdir [file join $root spec]
 } -body {
-    list [catch {exec tclsh [file join [file dirname [file normalize [info script]]] .. meas bench_times.tcl] $root} message] [string match "*no bench run*" $message]
+    list [catch {exec tclsh [file join [file dirname [file normalize [info script]]] .. meas bench_times.tcl] $root \
+        [file join $cases caps_config.toml]} message] [string match "*no bench run*" $message]
 } -cleanup {
     file delete -force $root
 } -result {1 1}
@@ -39,5 +42,36 @@ test times-2 {a run with no log is not counted} -setup {
 } -cleanup {
     file delete -force $root
 } -result {}
+
+test caps-1 {a bench's own cap, and signoff's 30 minutes where it sets none} -body {
+    set caps [bench_caps [file join $cases caps_config.toml]]
+    list [dict get $caps dc] [dict get $caps comp] [dict size $caps]
+} -result {25 30 2}
+
+test caps-2 {a cap that is not a whole number fails} -body {
+    bench_caps [file join $cases caps_config_garbled.toml]
+} -returnCodes error -match glob -result {unreadable cap*}
+
+test caps-3 {a missing configuration fails} -body {
+    bench_caps [file join $cases no_such_config.toml]
+} -returnCodes error -match glob -result {no configuration*}
+
+test main-2 {each bench's longest run stands beside its cap, and a cap under three times it is flagged} -setup {
+    set root [file join [tcltest::temporaryDirectory] times_caps]
+    foreach {bench run seconds} {dc s1 400 dc s2 700 comp c1 30} {
+        file mkdir [file join $root spec $bench $run]
+        close [open [file join $root spec $bench $run run.sp] w]
+        close [open [file join $root spec $bench $run run.log] w]
+        file mtime [file join $root spec $bench $run run.sp] 1000
+        file mtime [file join $root spec $bench $run run.log] [expr {1000 + $seconds}]
+    }
+} -body {
+    set text [exec tclsh [file join [file dirname [file normalize [info script]]] .. meas bench_times.tcl] $root \
+        [file join $cases caps_config.toml]]
+    list [regexp {dc +2 runs, longest +700 s, cap +25 min.*three times} $text] \
+        [regexp {comp +1 runs, longest +30 s, cap +30 min, all runs +30 s$} [lindex [split $text \n] 0]]
+} -cleanup {
+    file delete -force $root
+} -result {1 1}
 
 cleanupTests

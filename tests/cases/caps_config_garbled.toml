@@ -1,0 +1,3 @@
+[[bench]]
+name = "dc"
+minutes = fifteen
