@@ -520,6 +520,130 @@ only by leakage and the 10 GOhm shunts settle where the path leaves them, within
 shunt did not speed the slow sweep (14,670 iterations) and moved the smallest step from 0.947 to 0.916, so
 the shunt stays at 10 GOhm.
 
+The slow sweep was slow because of the bench's own ramp. TRIMn and TRIMBn moved together, so in the middle of
+every switching segment's ramp its switch and its off clamp both conducted and shorted VG to VSS (0.09 V at
+slow, sample 1, TRIM 2.5). VG then came back by 0.84 V in one sweep point, and those points took 100 to 1,300
+iterations each, 11,353 of the run's 13,432, with gmin stepping at three of them (the "singular matrix" at a
+cell's NP2 node only followed the overshoot). A falling switch gate also has to cross the knee where DT starts
+to follow it in steps of about 0.1 V: 0.2 V steps there took over 1,400 iterations from a nodeset start and
+0.1 V steps 3 to 6. The sweep now runs over 24 points a code, the falling line of a segment moves before the
+rising one, and a falling switch line takes 20 steps from 0.65 to 0.1 of VDDA. Per-point iteration counts came
+from ngspice's shared library driven point by point (a scratch script, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - iterations before, after
+     - time before, after
+     - trim_step_max before, after
+     - trim_step_min before, after
+   * - slow, sample 1
+     - 13,432, 5,810
+     - 123 s, 71 s
+     - 1.01071, 1.00944
+     - 0.948602, 0.947313
+   * - slow, sample 2
+     - 12,622, 5,411
+     - 117 s, 69 s
+     - 1.09875, 1.09778
+     - 0.956374, 0.955237
+   * - slow, sample 3
+     - 16,001, 5,782
+     - 248 s, 74 s
+     - 1.08299, 1.08114
+     - 0.955308, 0.953080
+   * - slow, sample 4
+     - 14,223, 5,529
+     - 236 s, 68 s
+     - 1.07912, 1.07741
+     - 0.978127, 0.976333
+   * - fast, sample 1
+     - 3,958, 5,757
+     - 47 s, 71 s
+     - 1.00680, 1.00681
+     - 0.958085, 0.958094
+   * - fast, sample 2
+     - 3,898, 5,739
+     - 47 s, 71 s
+     - 1.08803, 1.08804
+     - 0.966643, 0.966649
+
+The slow step figures moved by 0.001 to 0.0022, fs_trim0_ua not at all and fs_trim63_ua by 0.3 to 0.5 nA,
+the size of a reltol of 1e-4 on one code's current. Fast samples 1 and 2 moved by at most 1e-5. Fast got
+slower, because its points took 2 to 4 iterations either way and there are now three times as many. The
+before times of slow samples 3 and 4 were taken beside other runs. Failed on the way: lines in four points
+each, break before make (276 to 612 iterations at the knee, gmin stepping in both samples); the switch in
+seven even points of 0.43 V (8,189 iterations at slow, and 294 s at fast, past the 5-minute cap); 16 points
+a code with 0.2 V steps (10,129 and 11,055 iterations, three fallbacks each); an ``op`` after ``alter``
+(about 780 iterations from a cold start every time).
+
+DC bench time on the slower machine
+-----------------------------------
+On the slower of our machines (Xeon at 2.0 GHz) a Newton iteration of igl_dac takes about 20 ms against 6 to
+9 ms on the other, and a dc run took 595 to 690 s with eight runs at once (build/signoff/base_typical,
+base_slow and base_fast, mismatch samples 1 and 2). ``rusage all`` on the search of typical sample 1, run
+alone, gives 8,577 equations (the PSP instances keep internal nodes), 7,447 iterations over 2,796 time points,
+88 s of device load, 26 s of factoring and 7 s of solving. Device evaluation sets the cost, so only fewer
+iterations help.
+
+The measuring transient of typical sample 1 had 6,601 points: 31 coarse steps of 98 points and a dwell of 13
+each, 67 pin ramps of 21 and 32 fine jumps of 14. After each breakpoint ngspice cuts the step to a tenth of
+the gap to the next one, so every ramp segment costs about four points, and then the steps double back to
+20 us. Two of the changes need no small steps:
+
+- A fine jump (31 lines at once, no coarse cell moving) converges by Newton from the last point, so it now
+  gets a single breakpoint and no segments. The dwell flag stays low for 8 us while the steps grow back
+  from 2 us.
+- The pin moves 0.1 V per time step, with the ramp's segments doubling as the steps do (2, 4, 8 and 16 us,
+  then 20 us), so a ramp needs only its first breakpoint.
+
+The lines are behavioural sources, because a PWL voltage source sets a breakpoint at every corner of its own.
+The measuring transient then has 4,933 points (coarse steps 98 and 10, pin ramps 17 and 3, fine jumps 2 and
+3), and a dc run takes 15 to 17 % fewer Newton iterations, in build/signoff/n1_typical, n1_slow and n1_fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - iterations before, after
+     - longest of the two runs before, after
+   * - typical, samples 1 and 2
+     - 31,575 and 33,878, 26,267 and 28,751
+     - 632 s, 555 s
+   * - slow, samples 1 and 2
+     - 30,735 and 31,481, 25,793 and 26,705
+     - 690 s, 603 s
+   * - fast, samples 1 and 2
+     - 30,549 and 32,745, 26,040 and 28,219
+     - 595 s, 545 s
+
+The searches are unchanged to the iteration, and so is every TRIM. DNL moved by at most 0.0004 LSB, INL by at
+most 0.006 LSB (typical sample 1, 0.4834 to 0.4774 LSB) and the full-scale errors not in their five printed
+digits. Single settled points moved by up to 0.57 nA (typical sample 1, code 383 at 0.9 V). fsvout at slow
+gave 0.13844 and 0.067242 LSB and leak at fast 2.1566 nA, as in the last CI run. Their search now takes most of
+their time (fsvout at 0 C: 9,341 iterations, 611 of them measuring).
+
+Tried and dropped, each in hand runs of the measuring transient at the searched TRIM or in ``signoff sim``:
+
+- ngspice's behavioural ``pwl()`` carries the slope of its last segment on past its last point. Without a flat
+  end point a column line reached 520 V 1.7 us after its last change (hand run at slow), and all six dc runs
+  died within 0.6 us of a coarse step with the old knobs otherwise unchanged. Each line now ends with a flat point at
+  1 s. Runs made before that fix died of it and are not counted below.
+- The pin in one step of 1.7 V died in the first ramp, also with itl4 = 40. Steps of 0.25 V died near 1.4 V at
+  typical and slow.
+- Coarse steps with the fine code held, and the fine jumps made apart from them, so that both codes of each
+  coarse state are reached by jumps: slow samples 1 and 2 passed with 26,020 and 26,379 iterations, no
+  cheaper than the order kept.
+- A step limiter for the search: an isolated behavioural sine on a capacitor, whose truncation error would cap
+  the step only while the comparator can flip. In a small deck a quadrature pair at 1 MHz held the steps to 22
+  to 41 ns. The comparator can flip up to about 4.3 us into a 10 us trial, so the saving would be under a
+  quarter of the search's points. It was not built.
+
+Coarse steps now make two thirds of the measuring points and the search a third of a run's iterations. Both
+keep the settings that passed CI (ten 1 ns segments and six tail segments, a 50 ns step cap in the search),
+because every faster setting tried before died in some run.
+
 Time of CI
 ----------
 CI's budget is 50 minutes on 8 cores and 360 CPU-minutes for all bench runs. The ``.ci/run`` on a clean

@@ -380,3 +380,31 @@ reviewer worked cases with small decks of bare kit devices.
      - minor
      - The whole bench saves only the vectors it reads.
      - whole at three corners in ``signoff run``.
+
+Review of the corners and the drawn array
+-----------------------------------------
+
+The landed project was run again on the slower of our machines, where a Newton iteration of igl_dac takes about
+twice as long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R8
+     - Under load one slow trim_array run passed its 5-minute cap and failed CI (12,622 to 25,969 iterations
+       a slow run, gmin stepping on the way). A clean-clone CI on the slower machine kind took 6648 s of the 120
+       minutes and 860 CPU-minutes, so the model bench's runs would take it past the limit.
+     - serious
+     - trim_array opens a segment's clamp before its switch rises and lets the switch fall in 0.1 V steps, so
+       the sweep converges from point to point (5,400 to 5,800 iterations at slow and fast). The DC benches
+       make fine jumps in one breakpoint and grade their pin ramps to the time steps (15 to 17 % fewer
+       iterations). Every cap is at least three times the longest run on the slower machine.
+     - ``.ci/run`` prints each bench's longest run beside its cap and the bench CPU. ``make dc-second-draw``
+       runs dc over a second draw of 20 samples at each corner (design notes, second draw). The bench CPU stays
+       over its 300 minutes on the slower machine and is listed.
