@@ -644,6 +644,48 @@ Coarse steps now make two thirds of the measuring points and the search a third 
 keep the settings that passed CI (ten 1 ns segments and six tail segments, a 50 ns step cap in the search),
 because every faster setting tried before died in some run.
 
+Second draw of mismatch samples
+-------------------------------
+``make dc-second-draw`` runs dc over samples 20001 to 20020 (seed 2) at each corner with the settings above
+(build/signoff/dc-second-draw, eight runs at once). Every typical run and 19 of the 20 slow runs gave their
+figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - runs with figures
+     - worst DNL
+     - worst INL
+     - worst full-scale error
+     - untrimmed error (TRIM)
+   * - typical
+     - 20 of 20
+     - 0.157 LSB
+     - 1.161 LSB
+     - 0.584 %
+     - -2.9 to -1.1 % (29 to 31)
+   * - slow
+     - 19 of 20
+     - 0.191 LSB
+     - 1.180 LSB
+     - 0.761 %
+     - -22.6 to -21.1 % (6 to 7)
+   * - fast
+     - 8 of 20
+     - 0.126 LSB
+     - 1.105 LSB
+     - 0.548 %
+     - +17.3 to +19.1 % (53 to 55)
+
+Slow sample 20018 died in the search, 69.49 us into the run, 1.5 us into the last bit's trial (time step too
+small). The search is the same transient as before these changes: the deck of the last CI run, rebuilt with the
+old generator, died at the same time after the same 8,117 iterations. It is the death that the 50 ns step cap
+was chosen against, and this draw shows that the cap does not rule it out. Fast samples 20009 to 20020 were
+stopped by the 15-minute cap of the time, because a clean-clone ``.ci/run`` was started beside the draw and
+each run slowed to over twice its time. They were not run again in this session. Both are listed in
+signoff/pending. The fast runs that finished took 26,861 to 28,299 Newton iterations.
+
 Time of CI
 ----------
 CI's budget is 50 minutes on 8 cores and 360 CPU-minutes for all bench runs. The ``.ci/run`` on a clean

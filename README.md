@@ -47,7 +47,7 @@ extracted one (our capacitance extraction of the drawn array, `layout/extract.tc
 | fs_vs_vout: full-scale change from 0.9 to 2.6 V | 1 LSB | 0.138 LSB at 0 C, 0.067 LSB at 85 C | fsvout, slow, CI | extracted array |
 | zero_leakage: pin current at code 0 | 12 nA | 2.16 nA | leak, fast, CI | extracted array |
 | vdda_without_vddd (the project's own row) | 80 uA | 30.5 / 38.0 / 45.5 uA at slow / typical / fast | vddd_off, CI | schematic blocks, extracted array |
-| trim_step_max, trim_step_min (the array's own rows) | 1.3, 0.7 steps | 1.007 to 1.099, 0.937 to 0.996 | trim_array, slow and fast x 20 samples, CI | extracted array |
+| trim_step_max, trim_step_min (the array's own rows) | 1.3, 0.7 steps | 1.007 to 1.098, 0.936 to 0.996 | trim_array, slow and fast x 20 samples, CI | extracted array |
 | oa1, oa2, oa3 phase margin | 45 deg | 58.7, 62.8 and 61.6 deg worst, at fast | stab_oa1 to stab_oa3, CI | schematic, block bench |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic (Icarus), CI | RTL around the model |
 | flow_violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 797.7 ns, 0.113 ns | flow (ORFS, slow and fast, 5 % derate), CI | routed netlist |
@@ -62,7 +62,9 @@ powers up with its output below 3.2 mV without VDDD.
 
 Runs outside CI, each a make target: `make dc-straps` adds the layout's strap resistances (DNL moves by at most
 0.005 LSB), `make whole-pin-held` holds the pin near 0.9 V through 1 kOhm (0.27 pC at most sourced at release),
-and `make whole-late-vddd` brings VDDA up 50 us before VDDD.
+`make whole-late-vddd` brings VDDA up 50 us before VDDD, and `make dc-second-draw` runs dc over a second draw of
+20 mismatch samples at each corner (worst DNL 0.191 LSB, INL 1.180 LSB and full-scale error 0.761 % over the 47
+runs that gave figures; one slow search died and twelve fast runs were stopped, see doc/design_notes.rst).
 
 The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints. That CI run took 3477 s on 8 cores, and its bench runs add up to 386 CPU-minutes (dc 292, whole
