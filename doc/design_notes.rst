@@ -688,6 +688,15 @@ signoff/pending. The fast runs that finished took 26,861 to 28,299 Newton iterat
 
 Time of CI
 ----------
+The clean-clone ``.ci/run`` of the commit with the new DC method (fc25190, HOME an empty folder) ran on the
+slower machine while the last twelve runs of the second draw still shared it for its first 40 minutes. It passed
+in 7896 s, with bench runs of 891 CPU-minutes (dc 707 in 60 runs of up to 1,011 s, whole 154 in three runs of up
+to 3,097 s, trim_array 106 in 40 runs of up to 208 s) and 894 for ``make check``. Every dc figure agrees with
+the CI run before: DNL 0.1407 LSB, INL 1.291 LSB, full-scale error 0.643 %, untrimmed -22.6 to +19.2 %,
+fs_vs_vout 0.1384 LSB and leakage 2.157 nA, and trim_array gave 1.0068 to 1.0978 and 0.9361 to 0.9958.
+Per-sample figures of that earlier run were not kept, so only these worst figures were compared. The times
+are high because of the shared machine, and the caps now cover three times them.
+
 CI's budget is 50 minutes on 8 cores and 360 CPU-minutes for all bench runs. The ``.ci/run`` on a clean
 clone of the commit that sorted the extraction and added the tail segments (HOME an empty folder) took 3569 s,
 and its bench runs added up to 383 CPU-minutes: dc 280 (60 runs of 239 to 335 s of ngspice time), whole 53

@@ -67,8 +67,10 @@ Runs outside CI, each a make target: `make dc-straps` adds the layout's strap re
 runs that gave figures; one slow search died and twelve fast runs were stopped, see doc/design_notes.rst).
 
 The rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`,
-which CI prints. That CI run took 3477 s on 8 cores, and its bench runs add up to 386 CPU-minutes (dc 292, whole
-47, trim_array 35): both over the project's budgets of 50 minutes and 360 CPU-minutes, which is listed there too.
+which CI prints. The last clean-clone CI run, on the slower of our machines and sharing it with eight other runs
+for its first 40 minutes, passed in 7896 s with bench runs of 891 CPU-minutes (dc 707, whole 154, trim_array
+106), far over the project's budget of 300 CPU-minutes, which is listed there too. Its figures equal the earlier
+CI run's in this table.
 
 ## Sign-off
 
