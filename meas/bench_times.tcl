@@ -1,11 +1,16 @@
 #!/usr/bin/env tclsh
-# Time of every bench run of a signoff folder: from the deck's writing to the log's last change
+# Time of every bench run of a signoff folder: from the deck's (or command's header) writing to the log's last change
 
 proc run_times {spec_dir} {
     set rows {}
     foreach dir [lsort [glob -nocomplain -type d [file join $spec_dir * *]]] {
         set deck [file join $dir run.sp]
         set log [file join $dir run.log]
+        if {![file exists $log]} {
+            # a command bench writes command.log after its header
+            set deck [file join $dir header.spice]
+            set log [file join $dir command.log]
+        }
         if {![file exists $log]} continue
         set start [expr {[file exists $deck] ? [file mtime $deck] : [file mtime $dir]}]
         lappend rows [list [file tail [file dirname $dir]] [file tail $dir] [expr {[file mtime $log] - $start}]]

@@ -33,6 +33,19 @@ test times-1 {a run's time runs from its deck to its log} -setup {
     file delete -force $root
 } -result {{dc typical 95}}
 
+test times-3 {a command bench runs from its header to its command log} -setup {
+    set root [file join [tcltest::temporaryDirectory] times_command]
+    file mkdir [file join $root flow typical]
+    close [open [file join $root flow typical header.spice] w]
+    close [open [file join $root flow typical command.log] w]
+    file mtime [file join $root flow typical header.spice] 2000
+    file mtime [file join $root flow typical command.log] 2240
+} -body {
+    run_times $root
+} -cleanup {
+    file delete -force $root
+} -result {{flow typical 240}}
+
 test times-2 {a run with no log is not counted} -setup {
     set root [file join [tcltest::temporaryDirectory] times_nolog]
     file mkdir [file join $root dc typical]
