@@ -42,6 +42,11 @@ Operating conditions
      - 51.2
      -
      - uA
+   * - IREF pin voltage during calibration, set by the IP: slow, typical and fast corner
+     - 0.29
+     - 0.35
+     - 0.43
+     - V
    * - IOUT voltage, after release
      - 0.9
      -
@@ -53,9 +58,18 @@ Operating conditions
      -
      - MHz
 
-RST_N must be held low until VDDA, VDDD and IBIAS are valid (the integrator's power-on reset). While RST_N is
-low the pin is isolated and the DAC is idle, with or without a clock. Every level shifter powers up with its
-output low when VDDD is absent and REL is active high, so the pin stays isolated in either supply order.
+The IREF pin is the source of the summing mirror's cascode, so the IP sets its voltage; the figures are the comp
+bench's at its trip point (schematic, one run at each corner). The reference must sink 51.2 uA with its terminal at
+that voltage.
+
+The calibration holds the ratio of full scale to IBIAS, so after calibration the full scale moves in proportion to
+any change of IBIAS. IBIAS must keep its value from calibration, or a new calibration is started with RST_N.
+
+RST_N must be held low until VDDA, VDDD and IBIAS are valid (the integrator's power-on reset). With VDDA up, while
+RST_N is low the pin is isolated and the DAC is idle, with or without a clock. Every level shifter powers up with
+its output low when VDDD is absent and REL is active high, so with VDDA up the pin stays isolated whether VDDD is up
+or not. IOUT must not be held above VDDA, also before VDDA is up, because the output switch's PMOS has its n-well
+on VDDA and its junction then conducts from the pin into VDDA.
 
 Ports
 -----
@@ -129,8 +143,9 @@ Code changes
 
 A new code is applied on the clock edge after it is sampled. When the coarse part changes, the new row or column
 select line rises one edge before the old one falls. Chain positions are numbered in snake order, so a one-step
-change moves exactly one line and the overlap keeps the old code for that clock. Jumps across several rows can
-select a lower cell for one clock.
+change moves exactly one line and the overlap keeps the old code for that clock. A code change that moves both the
+row and the column, a jump into the next row included, can select a lower cell for one clock, so for that clock
+the current can fall below the lower of the two codes.
 
 Switching transients
 --------------------

@@ -159,7 +159,9 @@ Second reading of the plan
        one select line, and the overlap selects only the old and the new cell. The lower one, the old cell, feeds NF,
        so the output keeps the old code for that clock.
      - The logic bench checks the overlap on 31 to 32, 255 to 256, 511 to 512 and 0 to 1023; whole walks 31 to 32
-       and 511 to 512 on transistors. Jumps across several rows can still select a lower cell for one clock.
+       and 511 to 512 on transistors. A code change that moves both the row and the column, a jump into the next
+       row included, can select a lower cell for one clock, so for that clock the current can fall below the lower
+       of the two codes.
    * - P2
      - A clocked reset cannot isolate the pin at power-up without a clock, and an asynchronous one cannot undo
        the release in order.
@@ -408,3 +410,22 @@ twice as long.
      - ``.ci/run`` prints each bench's longest run beside its cap and the bench CPU. ``make dc-second-draw``
        runs dc over a second draw of 20 samples at each corner (design notes, second draw). The bench CPU stays
        over its 300 minutes on the slower machine and is listed.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The datasheet claimed isolation without VDDA, omitted IBIAS hold and the IREF pin's voltage, and
+       limited overlap dips to jumps across rows.
+     - minor
+     - Each condition stated; IREF voltage row added.
+     - comp at three corners (v_iref).
