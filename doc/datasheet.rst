@@ -67,8 +67,8 @@ any change of IBIAS. IBIAS must keep its value from calibration, or a new calibr
 
 RST_N must be held low until VDDA, VDDD and IBIAS are valid (the integrator's power-on reset). With VDDA up, while
 RST_N is low the pin is isolated and the DAC is idle, with or without a clock. Every level shifter powers up with
-its output low when VDDD is absent and REL is active high, so with VDDA up the pin stays isolated whether VDDD is up
-or not. IOUT must not be held above VDDA, also before VDDA is up, because the output switch's PMOS has its n-well
+its output low when VDDD is absent and REL is active high, so once VDDA is up the pin stays isolated in either
+supply order. IOUT must not be held above VDDA, also before VDDA is up, because the output switch's PMOS has its n-well
 on VDDA and its junction then conducts from the pin into VDDA.
 
 Ports
